@@ -1,0 +1,51 @@
+# loris-delta build, benches and checks
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/dwa.sv
+
+.PHONY: all logic reset track test check clean
+
+all: build/rtl/dwa_cosim.vvp
+
+# what d_cosim loads in the transistor benches
+build/rtl/dwa_cosim.vvp: rtl/dwa_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/dwa_tb.vvp: benches/dwa_tb.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/dwa_reset_tb.vvp: benches/dwa_reset_tb.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+# logic bench and reset test, figures for the sign-off
+logic: build/rtl/dwa_tb.vvp
+	vvp -n $< | grep -v '\$$finish called'
+
+reset: build/rtl/dwa_reset_tb.vvp
+	vvp -n $< | grep -v '\$$finish called'
+
+# whole modulator at tt with +50% of full scale
+track: all
+	$(SIGNOFF) sim signoff/loris_delta.toml track --corner tt --at vin=0.5
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	@for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' ; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+* modulator in its bench: references, clocks, input and the averaging logic in d_cosim
+
+.include ../spice/integrator1.spice
+.include ../spice/integrator2.spice
+.include ../spice/quantizer.spice
+.include ../spice/modulator.spice
+
+.param period=390.625n edge=1.25n vin=0.5 reset_cycles=4
+
+* supply and references
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vrefp_src vrefp_src 0 1.4
+rrefp vrefp_src vrefp 10
+crefp vrefp 0 1n
+vrefn_src vrefn_src 0 0.4
+rrefn vrefn_src vrefn 10
+crefn vrefn 0 1n
+vcm_src vcm_src 0 0.9
+rcm vcm_src vcm 10
+ccm vcm 0 1n
+
+* input, vcm +- vin/2 through 500 ohm
+vinp_src vinp_src 0 {0.9 + vin/2}
+rinp vinp_src vinp 500
+vinn_src vinn_src 0 {0.9 - vin/2}
+rinn vinn_src vinn 500
+
+* clocks, 1 ns from 10 to 90%
+vphi1 phi1_src 0 pulse(0 {vdd} 0 {edge} {edge} {187.3n - edge} {period})
+rphi1 phi1_src phi1 50
+vphi1e phi1e_src 0 pulse(0 {vdd} 0 {edge} {edge} {184.3n - edge} {period})
+rphi1e phi1e_src phi1e 50
+vphi2 phi2_src 0 pulse(0 {vdd} 195.3n {edge} {edge} {187.3n - edge} {period})
+rphi2 phi2_src phi2 50
+vphi2e phi2e_src 0 pulse(0 {vdd} 195.3n {edge} {edge} {184.3n - edge} {period})
+rphi2e phi2e_src phi2e 50
+vreset reset_src 0 pwl(0 0 {reset_cycles*period + 300n} 0 {reset_cycles*period + 300n + edge} {vdd})
+rreset reset_src reset_n 50
+
+xdut vdd 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 t0 t1 t2 t3 t4 t5 t6 modulator
+
+* averaging logic, the RTL in Icarus
+* Bridge delays stand in for the logic's paths until the flow reports them: 2 ns in and out.
+* Vectors list their most significant bit first.
+abridge_in [phi1e reset_n t0 t1 t2 t3 t4 t5 t6] [d_clk d_reset_n d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+adwa [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_reset_n d_clk] [d_code2 d_code1 d_code0 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] dwa
+.model dwa d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dwa_cosim.vvp"]
+abridge_out [d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_code0 d_code1 d_code2] [sel0 sel1 sel2 sel3 sel4 sel5 sel6 code0 code1 code2] from_logic
+.model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=200p t_fall=200p

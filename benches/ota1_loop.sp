@@ -1,0 +1,5 @@
+* probe
+.control
+echo "gain_db = 1"
+.endc
+.end

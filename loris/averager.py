@@ -1,0 +1,96 @@
+"""Weighted mean of the modulator's output codes in a track run.
+
+Reads track.raw from the run folder ($SIGNOFF_DIR, or the path given), takes the code
+once a cycle, drops the settling codes and prints the triangular-weighted mean of the
+next ones and its error against the applied input, in % of full scale.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from loris import rawfile
+
+SETTLING_CODES = 16
+AVERAGED_CODES = 96
+FULL_SCALE = 1.0  # V differential, the DAC's +-1 V at vrefp - vrefn = 1 V
+LEVELS = 7
+SAMPLE_DELAY = 100e-9  # after the register edge, inside phi2
+
+
+class TrackError(ValueError):
+    pass
+
+
+def falling_edges(time, clock):
+    """Times at which clock falls through half its swing, interpolated."""
+    threshold = 0.5 * (clock.min() + clock.max())
+    if clock.max() - clock.min() < 0.5:
+        raise TrackError("the clock does not toggle")
+    high = clock > threshold
+    index = np.nonzero(high[:-1] & ~high[1:])[0]
+    fraction = (clock[index] - threshold) / (clock[index] - clock[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def codes_per_cycle(time, clock, bits, supply):
+    """Code of each cycle, read SAMPLE_DELAY after each falling clock edge."""
+    edges = falling_edges(time, clock)
+    instants = edges + SAMPLE_DELAY
+    instants = instants[instants <= time[-1]]
+    codes = np.zeros(len(instants), dtype=int)
+    for weight, bit in enumerate(bits):
+        level = np.interp(instants, time, bit)
+        if np.any(np.abs(level - 0.5 * supply) < 0.25 * supply):
+            raise TrackError(f"code bit {weight} is between levels at a sampling instant")
+        codes += (level > 0.5 * supply).astype(int) << weight
+    return codes
+
+
+def triangular_weights(count):
+    ramp = np.arange(1, count + 1, dtype=float)
+    weights = np.minimum(ramp, ramp[::-1])
+    return weights / weights.sum()
+
+
+def weighted_mean(codes):
+    """Triangular-weighted mean of the codes after the settling ones, in volts."""
+    needed = SETTLING_CODES + AVERAGED_CODES
+    if len(codes) < needed:
+        raise TrackError(f"{len(codes)} codes, {needed} needed")
+    window = np.asarray(codes[SETTLING_CODES:needed])
+    if window.min() < 0 or window.max() > LEVELS:
+        raise TrackError("a code lies outside 0 to 7")
+    levels = (2 * window - LEVELS) / LEVELS * FULL_SCALE
+    return float(np.dot(triangular_weights(AVERAGED_CODES), levels))
+
+
+def measure(path):
+    waves = rawfile.read(path)
+    missing = [name for name in ("time", "clock", "code0", "code1", "code2", "vin", "supply") if name not in waves]
+    if missing:
+        raise TrackError(f"{path}: no vector {', '.join(missing)}")
+    supply = float(np.median(waves["supply"]))
+    codes = codes_per_cycle(waves["time"], waves["clock"], [waves[f"code{bit}"] for bit in range(3)], supply)
+    mean = weighted_mean(codes)
+    applied = float(np.mean(waves["vin"]))
+    return mean, applied, 100.0 * (mean - applied) / FULL_SCALE
+
+
+def main(argv):
+    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "track.raw"
+    try:
+        mean, applied, error = measure(path)
+    except (OSError, ValueError) as problem:
+        print(f"averager: {problem}", file=sys.stderr)
+        return 1
+    print(f"mean_mv = {1e3 * mean:.4f}")
+    print(f"applied_mv = {1e3 * applied:.4f}")
+    print(f"error_pct = {error:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,88 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from loris import averager, rawfile
+
+CASES = Path(__file__).parent / "cases"
+
+
+def triangle_mean(codes):
+    # written apart from the product: weight k+1 rising, then falling, over the 96 codes
+    window = codes[16:112]
+    weights = [min(k + 1, 96 - k) for k in range(96)]
+    return sum(w * (2 * c - 7) / 7 for w, c in zip(weights, window)) / sum(weights)
+
+
+def test_steady_code_matches_its_level():
+    mean, applied, error = averager.measure(CASES / "steady_five.raw")
+    assert mean == pytest.approx(3 / 7, abs=1e-12)
+    assert applied == pytest.approx(3 / 7, abs=1e-12)
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
+def test_codes_are_weighted_by_a_triangle():
+    codes = [0] * 16 + [0] * 32 + [7] * 32 + [0] * 32 + [3] * 8
+    flat = np.mean([(2 * c - 7) / 7 for c in codes[16:112]])
+    mean, _, error = averager.measure(CASES / "middle.raw")
+    assert mean == pytest.approx(triangle_mean(codes), abs=1e-12)
+    assert abs(mean - flat) > 0.01
+    assert error == pytest.approx(100 * triangle_mean(codes), abs=1e-9)
+
+
+def test_error_sign_follows_the_input():
+    # pattern.raw: settling codes at 0, a pattern, and -0.2 V applied
+    waves = rawfile.read(CASES / "pattern.raw")
+    codes = averager.codes_per_cycle(waves["time"], waves["clock"], [waves[f"code{b}"] for b in range(3)], 1.8)
+    expected = triangle_mean(list(codes))
+    mean, applied, error = averager.measure(CASES / "pattern.raw")
+    assert applied == pytest.approx(-0.2)
+    assert mean == pytest.approx(expected, abs=1e-12)
+    assert error == pytest.approx(100 * (expected + 0.2), abs=1e-9)
+    assert error > 0
+
+
+def test_settling_codes_are_dropped():
+    waves = rawfile.read(CASES / "pattern.raw")
+    codes = averager.codes_per_cycle(waves["time"], waves["clock"], [waves[f"code{b}"] for b in range(3)], 1.8)
+    assert list(codes[:16]) == [0] * 16
+    assert min(codes[16:112]) >= 2
+
+
+def test_code_is_read_after_the_falling_edge():
+    # the code is valid for only 150 ns after each falling edge, so a reading on the rising edge sees 0
+    mean, _, _ = averager.measure(CASES / "window.raw")
+    assert mean == pytest.approx(3 / 7, abs=1e-12)
+
+
+def test_falling_edges_are_found_not_rising_ones():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    clock = np.array([0.0, 1.8, 1.8, 0.0, 0.0, 1.8])
+    edges = averager.falling_edges(time, clock)
+    assert edges == pytest.approx([2.5])
+
+
+def test_too_few_cycles_fail():
+    with pytest.raises(averager.TrackError, match="99 codes"):
+        averager.measure(CASES / "short.raw")
+
+
+def test_truncated_raw_fails():
+    with pytest.raises(rawfile.RawFileError, match="truncated"):
+        averager.measure(CASES / "truncated.raw")
+
+
+def test_garbled_raw_fails():
+    with pytest.raises(rawfile.RawFileError, match="header"):
+        averager.measure(CASES / "garbled.raw")
+
+
+def test_missing_file_fails_from_the_command(tmp_path, capsys):
+    assert averager.main(["averager", str(tmp_path / "track.raw")]) == 1
+    assert "averager:" in capsys.readouterr().err
+
+
+def test_command_prints_the_figures(capsys):
+    assert averager.main(["averager", str(CASES / "steady_five.raw")]) == 0
+    assert "error_pct = 0.0000" in capsys.readouterr().out
