@@ -7,9 +7,13 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/dwa.sv
 
-.PHONY: all logic reset track test check clean
+.PHONY: all setup logic reset track test check clean
 
 all: build/rtl/dwa_cosim.vvp
+
+# Python packages of the measurements and tests
+setup:
+	$(PYTHON) -m pip install -q numpy scipy pytest
 
 # what d_cosim loads in the transistor benches
 build/rtl/dwa_cosim.vvp: rtl/dwa_cosim.sv $(RTL)
