@@ -28,6 +28,10 @@ vphi2 phi2_src 0 pulse(0 {vdd} 195.3n {edge} {edge} {187.3n - edge} {period})
 rphi2 phi2_src phi2 50
 vphi2e phi2e_src 0 pulse(0 {vdd} 195.3n {edge} {edge} {184.3n - edge} {period})
 rphi2e phi2e_src phi2e 50
+vphi1b phi1b_src 0 pulse({vdd} 0 0 {edge} {edge} {187.3n - edge} {period})
+rphi1b phi1b_src phi1b 50
+vphi2b phi2b_src 0 pulse({vdd} 0 195.3n {edge} {edge} {187.3n - edge} {period})
+rphi2b phi2b_src phi2b 50
 
 * held amplifier nodes
 * Bench-only ideal sources stand for the OTA: its virtual ground at vrefn on the
@@ -88,20 +92,20 @@ rselb5 selb5_src selb5 50
 rselb6 selb6_src selb6 50
 
 * DAC unit drivers, the negative side on the inverted select
-xdac_p0 vdd 0 dbp0 vrefp vrefn vcm sel0 phi1 phi2 dac_switch
-xdac_n0 vdd 0 dbn0 vrefp vrefn vcm selb0 phi1 phi2 dac_switch
-xdac_p1 vdd 0 dbp1 vrefp vrefn vcm sel1 phi1 phi2 dac_switch
-xdac_n1 vdd 0 dbn1 vrefp vrefn vcm selb1 phi1 phi2 dac_switch
-xdac_p2 vdd 0 dbp2 vrefp vrefn vcm sel2 phi1 phi2 dac_switch
-xdac_n2 vdd 0 dbn2 vrefp vrefn vcm selb2 phi1 phi2 dac_switch
-xdac_p3 vdd 0 dbp3 vrefp vrefn vcm sel3 phi1 phi2 dac_switch
-xdac_n3 vdd 0 dbn3 vrefp vrefn vcm selb3 phi1 phi2 dac_switch
-xdac_p4 vdd 0 dbp4 vrefp vrefn vcm sel4 phi1 phi2 dac_switch
-xdac_n4 vdd 0 dbn4 vrefp vrefn vcm selb4 phi1 phi2 dac_switch
-xdac_p5 vdd 0 dbp5 vrefp vrefn vcm sel5 phi1 phi2 dac_switch
-xdac_n5 vdd 0 dbn5 vrefp vrefn vcm selb5 phi1 phi2 dac_switch
-xdac_p6 vdd 0 dbp6 vrefp vrefn vcm sel6 phi1 phi2 dac_switch
-xdac_n6 vdd 0 dbn6 vrefp vrefn vcm selb6 phi1 phi2 dac_switch
+xdac_p0 vdd 0 dbp0 vrefp vrefn vcm sel0 phi1 phi1b phi2 phi2b dac_switch
+xdac_n0 vdd 0 dbn0 vrefp vrefn vcm selb0 phi1 phi1b phi2 phi2b dac_switch
+xdac_p1 vdd 0 dbp1 vrefp vrefn vcm sel1 phi1 phi1b phi2 phi2b dac_switch
+xdac_n1 vdd 0 dbn1 vrefp vrefn vcm selb1 phi1 phi1b phi2 phi2b dac_switch
+xdac_p2 vdd 0 dbp2 vrefp vrefn vcm sel2 phi1 phi1b phi2 phi2b dac_switch
+xdac_n2 vdd 0 dbn2 vrefp vrefn vcm selb2 phi1 phi1b phi2 phi2b dac_switch
+xdac_p3 vdd 0 dbp3 vrefp vrefn vcm sel3 phi1 phi1b phi2 phi2b dac_switch
+xdac_n3 vdd 0 dbn3 vrefp vrefn vcm selb3 phi1 phi1b phi2 phi2b dac_switch
+xdac_p4 vdd 0 dbp4 vrefp vrefn vcm sel4 phi1 phi1b phi2 phi2b dac_switch
+xdac_n4 vdd 0 dbn4 vrefp vrefn vcm selb4 phi1 phi1b phi2 phi2b dac_switch
+xdac_p5 vdd 0 dbp5 vrefp vrefn vcm sel5 phi1 phi1b phi2 phi2b dac_switch
+xdac_n5 vdd 0 dbn5 vrefp vrefn vcm selb5 phi1 phi1b phi2 phi2b dac_switch
+xdac_p6 vdd 0 dbp6 vrefp vrefn vcm sel6 phi1 phi1b phi2 phi2b dac_switch
+xdac_n6 vdd 0 dbn6 vrefp vrefn vcm selb6 phi1 phi1b phi2 phi2b dac_switch
 
 * capacitor array
 * The sampling capacitors' bottom plates stay on vcm (input at zero), so they

@@ -27,23 +27,29 @@ xns level ns_b ns_clk 0 nswitch
 * carry no current.
 rp_select high p_select 50
 rp_phi1 low p_phi1 50
+rp_phi1b high p_phi1b 50
 rp_phi2 high p_phi2 50
+rp_phi2b low p_phi2b 50
 vp_probe p_plate level 1m
-xdac_refp vdd 0 p_plate level level level p_select p_phi1 p_phi2 dac_switch
+xdac_refp vdd 0 p_plate level level level p_select p_phi1 p_phi1b p_phi2 p_phi2b dac_switch
 
 * DAC unit to vrefn: select low, phi2 high
 rn_select low n_select 50
 rn_phi1 low n_phi1 50
+rn_phi1b high n_phi1b 50
 rn_phi2 high n_phi2 50
+rn_phi2b low n_phi2b 50
 vn_probe n_plate level 1m
-xdac_refn vdd 0 n_plate level level level n_select n_phi1 n_phi2 dac_switch
+xdac_refn vdd 0 n_plate level level level n_select n_phi1 n_phi1b n_phi2 n_phi2b dac_switch
 
 * DAC unit to vcm: phi1 high
 rc_select low c_select 50
 rc_phi1 high c_phi1 50
+rc_phi1b low c_phi1b 50
 rc_phi2 low c_phi2 50
+rc_phi2b high c_phi2b 50
 vc_probe c_plate level 1m
-xdac_vcm vdd 0 c_plate level level level c_select c_phi1 c_phi2 dac_switch
+xdac_vcm vdd 0 c_plate level level level c_select c_phi1 c_phi1b c_phi2 c_phi2b dac_switch
 
 .control
 set num_threads=1

@@ -3,10 +3,10 @@
 .subckt integrator1 vdd vss vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 outp outn ibias
 
 * phase inverses
-xphi1_p phi1b phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xphi1_n phi1b phi1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xphi2_p phi2b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xphi2_n phi2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphi1_p phi1b phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; about 1.3 pF of transmission-gate pfets, under 1 ns
+xphi1_n phi1b phi1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xphi2_p phi2b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; six transmission gates and 14 NOR inputs
+xphi2_n phi2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * input bottom plates
 xsample_p vinp csbp phi1 phi1b vdd vss tgate
@@ -37,20 +37,20 @@ xselb6_p selb6 sel6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xselb6_n selb6 sel6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DAC units, the negative side on the inverted select
-xdac_p0 vdd vss dbp0 vrefp vrefn vcm sel0 phi1 phi2 dac_switch
-xdac_n0 vdd vss dbn0 vrefp vrefn vcm selb0 phi1 phi2 dac_switch
-xdac_p1 vdd vss dbp1 vrefp vrefn vcm sel1 phi1 phi2 dac_switch
-xdac_n1 vdd vss dbn1 vrefp vrefn vcm selb1 phi1 phi2 dac_switch
-xdac_p2 vdd vss dbp2 vrefp vrefn vcm sel2 phi1 phi2 dac_switch
-xdac_n2 vdd vss dbn2 vrefp vrefn vcm selb2 phi1 phi2 dac_switch
-xdac_p3 vdd vss dbp3 vrefp vrefn vcm sel3 phi1 phi2 dac_switch
-xdac_n3 vdd vss dbn3 vrefp vrefn vcm selb3 phi1 phi2 dac_switch
-xdac_p4 vdd vss dbp4 vrefp vrefn vcm sel4 phi1 phi2 dac_switch
-xdac_n4 vdd vss dbn4 vrefp vrefn vcm selb4 phi1 phi2 dac_switch
-xdac_p5 vdd vss dbp5 vrefp vrefn vcm sel5 phi1 phi2 dac_switch
-xdac_n5 vdd vss dbn5 vrefp vrefn vcm selb5 phi1 phi2 dac_switch
-xdac_p6 vdd vss dbp6 vrefp vrefn vcm sel6 phi1 phi2 dac_switch
-xdac_n6 vdd vss dbn6 vrefp vrefn vcm selb6 phi1 phi2 dac_switch
+xdac_p0 vdd vss dbp0 vrefp vrefn vcm sel0 phi1 phi1b phi2 phi2b dac_switch
+xdac_n0 vdd vss dbn0 vrefp vrefn vcm selb0 phi1 phi1b phi2 phi2b dac_switch
+xdac_p1 vdd vss dbp1 vrefp vrefn vcm sel1 phi1 phi1b phi2 phi2b dac_switch
+xdac_n1 vdd vss dbn1 vrefp vrefn vcm selb1 phi1 phi1b phi2 phi2b dac_switch
+xdac_p2 vdd vss dbp2 vrefp vrefn vcm sel2 phi1 phi1b phi2 phi2b dac_switch
+xdac_n2 vdd vss dbn2 vrefp vrefn vcm selb2 phi1 phi1b phi2 phi2b dac_switch
+xdac_p3 vdd vss dbp3 vrefp vrefn vcm sel3 phi1 phi1b phi2 phi2b dac_switch
+xdac_n3 vdd vss dbn3 vrefp vrefn vcm selb3 phi1 phi1b phi2 phi2b dac_switch
+xdac_p4 vdd vss dbp4 vrefp vrefn vcm sel4 phi1 phi1b phi2 phi2b dac_switch
+xdac_n4 vdd vss dbn4 vrefp vrefn vcm selb4 phi1 phi1b phi2 phi2b dac_switch
+xdac_p5 vdd vss dbp5 vrefp vrefn vcm sel5 phi1 phi1b phi2 phi2b dac_switch
+xdac_n5 vdd vss dbn5 vrefp vrefn vcm selb5 phi1 phi1b phi2 phi2b dac_switch
+xdac_p6 vdd vss dbp6 vrefp vrefn vcm sel6 phi1 phi1b phi2 phi2b dac_switch
+xdac_n6 vdd vss dbn6 vrefp vrefn vcm selb6 phi1 phi1b phi2 phi2b dac_switch
 
 * capacitors
 xcaps topp topn csbp csbn dbp0 dbp1 dbp2 dbp3 dbp4 dbp5 dbp6 dbn0 dbn1 dbn2 dbn3 dbn4 dbn5 dbn6 sump sumn outp outn vss int1_caps
