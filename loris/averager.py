@@ -67,8 +67,15 @@ def weighted_mean(codes):
     return float(np.dot(triangular_weights(AVERAGED_CODES), levels))
 
 
+def plain_name(name):
+    """ngspice writes a vector made by let from a node voltage as v(name)."""
+    if name.startswith("v(") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
 def measure(path):
-    waves = rawfile.read(path)
+    waves = {plain_name(name): values for name, values in rawfile.read(path).items()}
     missing = [name for name in ("time", "clock", "code0", "code1", "code2", "vin", "supply") if name not in waves]
     if missing:
         raise TrackError(f"{path}: no vector {', '.join(missing)}")

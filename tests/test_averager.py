@@ -86,3 +86,9 @@ def test_missing_file_fails_from_the_command(tmp_path, capsys):
 def test_command_prints_the_figures(capsys):
     assert averager.main(["averager", str(CASES / "steady_five.raw")]) == 0
     assert "error_pct = 0.0000" in capsys.readouterr().out
+
+
+def test_ngspice_vector_names_are_read():
+    mean, applied, _ = averager.measure(CASES / "ngspice_names.raw")
+    assert mean == pytest.approx(3 / 7, abs=1e-12)
+    assert applied == pytest.approx(3 / 7, abs=1e-12)

@@ -60,6 +60,11 @@ def main():
     # the code is valid for 150 ns after each falling edge only
     write(HERE / "window.raw", run(steady, 3 / 7, window=150e-9))
 
+    # names as ngspice writes them for vectors made by let
+    named = run(steady, 3 / 7)
+    write(HERE / "ngspice_names.raw", {name if name in ("time", "vin") else f"v({name})": values
+                                       for name, values in named.items()})
+
     short = run([5] * 100, 3 / 7)
     write(HERE / "short.raw", short)
 
