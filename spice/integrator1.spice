@@ -1,6 +1,6 @@
 * First integrator
 
-.subckt integrator1 vdd vss vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 outp outn ibias
+.subckt integrator1_frame vdd vss vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 outp outn sump sumn cmfb vbcm
 
 * phase inverses
 xphi1_p phi1b phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; about 1.3 pF of transmission-gate pfets, under 1 ns
@@ -55,9 +55,7 @@ xdac_n6 vdd vss dbn6 vrefp vrefn vcm selb6 phi1 phi1b phi2 phi2b dac_switch
 * capacitors
 xcaps topp topn csbp csbn dbp0 dbp1 dbp2 dbp3 dbp4 dbp5 dbp6 dbn0 dbn1 dbn2 dbn3 dbn4 dbn5 dbn6 sump sumn outp outn vss int1_caps
 
-* amplifier and common-mode loop
-* sump gathers the vinp side's charge, so it drives the inverting input
-xota vdd vss sumn sump outp outn cmfb vbcm ibias ota1
+* common-mode loop
 xcmfb vdd vss outp outn vcm vbcm cmfb phi1 phi1b phi2 phi2b cmfb
 
 * wire estimates
@@ -67,4 +65,12 @@ cw_outp outp vss 20f
 cw_outn outn vss 20f
 cw_phi1b phi1b vss 20f
 cw_phi2b phi2b vss 20f
+.ends integrator1_frame
+
+* The loop benches reach the amplifier's pins through the frame.
+.subckt integrator1 vdd vss vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 outp outn ibias
+xframe vdd vss vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 outp outn sump sumn cmfb vbcm integrator1_frame
+
+* sump gathers the positive input's charge, so it drives the inverting input
+xota vdd vss sumn sump outp outn cmfb vbcm ibias ota1
 .ends integrator1

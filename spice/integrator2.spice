@@ -1,6 +1,6 @@
 * Second integrator
 
-.subckt integrator2 vdd vss v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 outp outn ibias
+.subckt integrator2_frame vdd vss v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 outp outn sump sumn cmfb vbcm
 
 * phase inverses
 xphi1_p phi1b phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; about 1.3 pF of transmission-gate pfets, under 1 ns
@@ -67,4 +67,12 @@ cw_outp outp vss 20f
 cw_outn outn vss 20f
 cw_phi1b phi1b vss 20f
 cw_phi2b phi2b vss 20f
+.ends integrator2_frame
+
+* The loop benches reach the amplifier's pins through the frame.
+.subckt integrator2 vdd vss v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 outp outn ibias
+xframe vdd vss v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 outp outn sump sumn cmfb vbcm integrator2_frame
+
+* sump gathers the positive input's charge, so it drives the inverting input
+xota vdd vss sumn sump outp outn cmfb vbcm ibias ota2
 .ends integrator2

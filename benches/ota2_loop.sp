@@ -1,0 +1,308 @@
+loris-delta second OTA in its integrator: loop gains
+
+.include ../spice/integrator2.spice
+.include ../spice/quantizer.spice
+
+.param period=390.625n edge=1.25n cycles=5
+.csparam hold1={(cycles-1)*period + 180n}
+.csparam hold2={(cycles-1)*period + 375n}
+.csparam stop={cycles*period}
+.csparam supply={vdd}
+
+* supply and references
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vrefp_src vrefp_src 0 1.4
+rrefp vrefp_src vrefp 10
+crefp vrefp 0 1n
+vrefn_src vrefn_src 0 0.4
+rrefn vrefn_src vrefn 10
+crefn vrefn 0 1n
+vcm_src vcm_src 0 0.9
+rcm vcm_src vcm 10
+ccm vcm 0 1n
+
+* input and DAC in balance
+* Three units high give -1/7 V of DAC level, which half of Cs2's 14 units balance at -1/14 V of
+* v1, so the integrator holds its output from cycle to cycle.
+vinp_src vinp_src 0 {0.9 - 0.5/14}
+rinp vinp_src v1p 500
+vinn_src vinn_src 0 {0.9 + 0.5/14}
+rinn vinn_src v1n 500
+vsel0 sel0 0 {vdd}
+vsel1 sel1 0 {vdd}
+vsel2 sel2 0 {vdd}
+vsel3 sel3 0 0
+vsel4 sel4 0 0
+vsel5 sel5 0 0
+vsel6 sel6 0 0
+
+* clocks
+* The dc values are the held phase of the .ac runs, set from the control block.
+vphi1 phi1_src 0 dc 0 pulse(0 {vdd} 0 {edge} {edge} {187.3n - edge} {period})
+rphi1 phi1_src phi1 50
+vphi1e phi1e_src 0 dc 0 pulse(0 {vdd} 0 {edge} {edge} {184.3n - edge} {period})
+rphi1e phi1e_src phi1e 50
+vphi2 phi2_src 0 dc 0 pulse(0 {vdd} 195.3n {edge} {edge} {187.3n - edge} {period})
+rphi2 phi2_src phi2 50
+vphi2e phi2e_src 0 dc 0 pulse(0 {vdd} 195.3n {edge} {edge} {184.3n - edge} {period})
+rphi2e phi2e_src phi2e 50
+
+xbias vdd 0 ibias1 ibias2 bias
+
+* first OTA's bias input
+xload1 ibias1 ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
+
+* OTA in its integrator
+vmeter vdd vdd_ota 0
+xota vdd_ota 0 sumn sump ota_outp ota_outn cmfb vbcm ibias2 ota2
+xframe vdd 0 v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 outp outn sump sumn cmfb vbcm integrator2_frame
+
+* next stage
+xquant vdd 0 outp outn vrefp vrefn phi1 t0 t1 t2 t3 t4 t5 t6 quantizer
+ct0 t0 0 3f
+ct1 t1 0 3f
+ct2 t2 0 3f
+ct3 t3 0 3f
+ct4 t4 0 3f
+ct5 t5 0 3f
+ct6 t6 0 3f
+
+* loop-gain probes at the OTA outputs
+vprobe_p outp ota_outp dc 0 ac 0
+iprobe_p 0 outp dc 0 ac 0
+vprobe_n outn ota_outn dc 0 ac 0
+iprobe_n 0 outn dc 0 ac 0
+
+* operating-point hold
+* The summing nodes and the CMFB node see only capacitors and off switches, so .op alone has
+* no answer for them. Gyrators of 1 TH close both loops at dc through level shifts that the
+* control block takes from the clocked transient, and are open in every .ac run.
+* Plain inductors that large leave the transient's matrix too ill-conditioned to take a step,
+* so the gyrators are enabled only at dc and drop out 1 ps into the transient.
+venable enable 0 dc 1 pwl(0 1 1p 0)
+vshift_p outp hold_p dc 0.5
+bspin_p 0 spin_p i = 1e-6*v(enable)*(v(hold_p) - v(sump))
+cspin_p spin_p 0 1
+rspin_p spin_p 0 1e12
+bhold_p hold_p sump i = 1e-6*v(enable)*v(spin_p)
+vshift_n outn hold_n dc 0.5
+bspin_n 0 spin_n i = 1e-6*v(enable)*(v(hold_n) - v(sumn))
+cspin_n spin_n 0 1
+rspin_n spin_n 0 1e12
+bhold_n hold_n sumn i = 1e-6*v(enable)*v(spin_n)
+bsense cm_sense 0 v = 0.5*(v(outp) + v(outn)) - v(vcm) + v(vbcm)
+vshift_cm cm_sense cm_hold dc 0
+bspin_cm 0 spin_cm i = 1e-6*v(enable)*(v(cm_hold) - v(cmfb))
+cspin_cm spin_cm 0 1
+rspin_cm spin_cm 0 1e12
+bhold_cm cm_hold cmfb i = 1e-6*v(enable)*v(spin_cm)
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(sump) v(sumn) v(cmfb) v(cm_sense) v(vcm) v(vdd) v(vdd_ota) v(sumn) v(ota_outp) v(ota_outn) v(xota.tail)
+save i(vprobe_p) i(vmeter) @m.xota.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+
+* clocked transient
+tran 2n $&stop
+meas tran outp1 find v(outp) at=$&hold1
+meas tran outn1 find v(outn) at=$&hold1
+meas tran sump1 find v(sump) at=$&hold1
+meas tran sumn1 find v(sumn) at=$&hold1
+meas tran cmfb1 find v(cmfb) at=$&hold1
+meas tran sense1 find v(cm_sense) at=$&hold1
+meas tran outp2 find v(outp) at=$&hold2
+meas tran outn2 find v(outn) at=$&hold2
+meas tran sump2 find v(sump) at=$&hold2
+meas tran sumn2 find v(sumn) at=$&hold2
+meas tran cmfb2 find v(cmfb) at=$&hold2
+meas tran sense2 find v(cm_sense) at=$&hold2
+let drift = 1000*((outp2 - outn2) - (v(outp)[0] - v(outn)[0]))
+echo "integrator output drift over the transient $&drift mV"
+
+* level shifts for the hold
+let shift = outp1 - sump1
+set shift_p1 = "$&shift"
+let shift = outn1 - sumn1
+set shift_n1 = "$&shift"
+let shift = sense1 - cmfb1
+set shift_cm1 = "$&shift"
+let shift = outp2 - sump2
+set shift_p2 = "$&shift"
+let shift = outn2 - sumn2
+set shift_n2 = "$&shift"
+let shift = sense2 - cmfb2
+set shift_cm2 = "$&shift"
+
+* phi1 held
+alter vphi1 dc = $&supply
+alter vphi1e dc = $&supply
+alter vphi2 dc = 0
+alter vphi2e dc = 0
+alter vshift_p dc = $shift_p1
+alter vshift_n dc = $shift_n1
+alter vshift_cm dc = $shift_cm1
+op
+let value = 1000*(0.5*(v(outp) + v(outn)) - v(vcm))
+set cm_mv1 = "$&value"
+let value = 1000*(v(vdd_ota) - v(xota.tail) - abs(@m.xota.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
+set headroom1 = "$&value"
+let value = 1000*i(vmeter)*v(vdd)
+set power1 = "$&value"
+
+* differential loop, phi1
+alter vprobe_p acmag = 1
+alter vprobe_n acmag = 1
+alter @vprobe_n[acphase] = 180
+ac dec 20 10 1g
+set voltage_run = $curplot
+let value = db(abs((v(ota_outp)[0] - v(ota_outn)[0])/(v(sumn)[0] - v(sump)[0])))
+set gain1 = "$&value"
+alter vprobe_p acmag = 0
+alter vprobe_n acmag = 0
+alter iprobe_p acmag = 1
+alter iprobe_n acmag = 1
+alter @iprobe_n[acphase] = 180
+ac dec 20 10 1g
+* Tian's loop gain from the voltage and the current run
+let loop = 1/(1/(2*({$voltage_run}.i(vprobe_p)*v(outp) - {$voltage_run}.v(outp)*i(vprobe_p)) + {$voltage_run}.v(outp) + i(vprobe_p)) - 1)
+let loop_mag = abs(loop)
+let loop_phase = 180*cph(loop)/pi
+meas ac dm1_fc when loop_mag=1 fall=1
+meas ac dm1_phase find loop_phase when loop_mag=1 fall=1
+let value = 180 + dm1_phase
+set pm1 = "$&value"
+let value = dm1_fc/1e6
+set fc1 = "$&value"
+alter iprobe_p acmag = 0
+alter iprobe_n acmag = 0
+
+* common-mode loop, phi1
+alter vprobe_p acmag = 1
+alter vprobe_n acmag = 1
+alter @vprobe_n[acphase] = 0
+ac dec 20 10 1g
+set voltage_run = $curplot
+alter vprobe_p acmag = 0
+alter vprobe_n acmag = 0
+alter iprobe_p acmag = 1
+alter iprobe_n acmag = 1
+alter @iprobe_n[acphase] = 0
+ac dec 20 10 1g
+* Tian's loop gain from the voltage and the current run
+let loop = 1/(1/(2*({$voltage_run}.i(vprobe_p)*v(outp) - {$voltage_run}.v(outp)*i(vprobe_p)) + {$voltage_run}.v(outp) + i(vprobe_p)) - 1)
+let loop_mag = abs(loop)
+let loop_phase = 180*cph(loop)/pi
+meas ac cm1_fc when loop_mag=1 fall=1
+meas ac cm1_phase find loop_phase when loop_mag=1 fall=1
+let value = 180 + cm1_phase
+set cm_pm1 = "$&value"
+let value = cm1_fc/1e6
+set cm_fc1 = "$&value"
+let value = db(loop_mag[0])
+set cm_gain1 = "$&value"
+alter iprobe_p acmag = 0
+alter iprobe_n acmag = 0
+echo "phi1: gain $gain1 dB, crossover $fc1 MHz, margin $pm1 deg; common mode: loop gain $cm_gain1 dB, crossover $cm_fc1 MHz, margin $cm_pm1 deg, output $cm_mv1 mV off vcm"
+
+* phi2 held
+alter vphi2 dc = $&supply
+alter vphi2e dc = $&supply
+alter vphi1 dc = 0
+alter vphi1e dc = 0
+alter vshift_p dc = $shift_p2
+alter vshift_n dc = $shift_n2
+alter vshift_cm dc = $shift_cm2
+op
+let value = 1000*(0.5*(v(outp) + v(outn)) - v(vcm))
+set cm_mv2 = "$&value"
+let value = 1000*(v(vdd_ota) - v(xota.tail) - abs(@m.xota.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
+set headroom2 = "$&value"
+let value = 1000*i(vmeter)*v(vdd)
+set power2 = "$&value"
+
+* differential loop, phi2
+alter vprobe_p acmag = 1
+alter vprobe_n acmag = 1
+alter @vprobe_n[acphase] = 180
+ac dec 20 10 1g
+set voltage_run = $curplot
+let value = db(abs((v(ota_outp)[0] - v(ota_outn)[0])/(v(sumn)[0] - v(sump)[0])))
+set gain2 = "$&value"
+alter vprobe_p acmag = 0
+alter vprobe_n acmag = 0
+alter iprobe_p acmag = 1
+alter iprobe_n acmag = 1
+alter @iprobe_n[acphase] = 180
+ac dec 20 10 1g
+* Tian's loop gain from the voltage and the current run
+let loop = 1/(1/(2*({$voltage_run}.i(vprobe_p)*v(outp) - {$voltage_run}.v(outp)*i(vprobe_p)) + {$voltage_run}.v(outp) + i(vprobe_p)) - 1)
+let loop_mag = abs(loop)
+let loop_phase = 180*cph(loop)/pi
+meas ac dm2_fc when loop_mag=1 fall=1
+meas ac dm2_phase find loop_phase when loop_mag=1 fall=1
+let value = 180 + dm2_phase
+set pm2 = "$&value"
+let value = dm2_fc/1e6
+set fc2 = "$&value"
+alter iprobe_p acmag = 0
+alter iprobe_n acmag = 0
+
+* common-mode loop, phi2
+alter vprobe_p acmag = 1
+alter vprobe_n acmag = 1
+alter @vprobe_n[acphase] = 0
+ac dec 20 10 1g
+set voltage_run = $curplot
+alter vprobe_p acmag = 0
+alter vprobe_n acmag = 0
+alter iprobe_p acmag = 1
+alter iprobe_n acmag = 1
+alter @iprobe_n[acphase] = 0
+ac dec 20 10 1g
+* Tian's loop gain from the voltage and the current run
+let loop = 1/(1/(2*({$voltage_run}.i(vprobe_p)*v(outp) - {$voltage_run}.v(outp)*i(vprobe_p)) + {$voltage_run}.v(outp) + i(vprobe_p)) - 1)
+let loop_mag = abs(loop)
+let loop_phase = 180*cph(loop)/pi
+meas ac cm2_fc when loop_mag=1 fall=1
+meas ac cm2_phase find loop_phase when loop_mag=1 fall=1
+let value = 180 + cm2_phase
+set cm_pm2 = "$&value"
+let value = cm2_fc/1e6
+set cm_fc2 = "$&value"
+let value = db(loop_mag[0])
+set cm_gain2 = "$&value"
+alter iprobe_p acmag = 0
+alter iprobe_n acmag = 0
+echo "phi2: gain $gain2 dB, crossover $fc2 MHz, margin $pm2 deg; common mode: loop gain $cm_gain2 dB, crossover $cm_fc2 MHz, margin $cm_pm2 deg, output $cm_mv2 mV off vcm"
+
+* worse phase
+let gain_db = $gain1
+if $gain2 lt $gain1
+  let gain_db = $gain2
+end
+let pm_deg = $pm1
+if $pm2 lt $pm1
+  let pm_deg = $pm2
+end
+let cm_pm_deg = $cm_pm1
+if $cm_pm2 lt $cm_pm1
+  let cm_pm_deg = $cm_pm2
+end
+let cm_error_mv = $cm_mv1
+if abs($cm_mv2) gt abs($cm_mv1)
+  let cm_error_mv = $cm_mv2
+end
+let tail_headroom_mv = $headroom1
+if $headroom2 lt $headroom1
+  let tail_headroom_mv = $headroom2
+end
+echo "OTA supply power $power2 mW"
+echo "gain_db = $&gain_db"
+echo "pm_deg = $&pm_deg"
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "cm_error_mv = $&cm_error_mv"
+echo "tail_headroom_mv = $&tail_headroom_mv"
+.endc
+
+.end

@@ -1,0 +1,120 @@
+loris-delta first integrator settling after a full-scale DAC step
+
+.include ../spice/integrator1.spice
+.include ota_sampler2.spi
+
+.param period=390.625n edge=1.25n long=1u cmfb_start=0.65
+.csparam step_start={4*period + 195.3n}
+.csparam step_end={4*period + 195.3n + long - 5n}
+.csparam stop={4*period + 195.3n + long}
+
+* supply and references
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vrefp_src vrefp_src 0 1.4
+rrefp vrefp_src vrefp 10
+crefp vrefp 0 1n
+vrefn_src vrefn_src 0 0.4
+rrefn vrefn_src vrefn 10
+crefn vrefn 0 1n
+vcm_src vcm_src 0 0.9
+rcm vcm_src vcm 10
+ccm vcm 0 1n
+
+* input at zero
+vinp_src vinp_src 0 0.9
+rinp vinp_src vinp 500
+vinn_src vinn_src 0 0.9
+rinn vinn_src vinn 500
+
+* clocks
+* Four warm-up cycles run at the normal timing, then phi2 of the step cycle stays high until
+* the end, so its last nanoseconds give the final value.
+vphi1 phi1_src 0 pwl(0 0 {edge} {vdd} {187.3n} {vdd} {187.3n + edge} 0
++ {period} 0 {period + edge} {vdd} {period + 187.3n} {vdd}
++ {period + 187.3n + edge} 0 {2*period} 0 {2*period + edge} {vdd}
++ {2*period + 187.3n} {vdd} {2*period + 187.3n + edge} 0 {3*period} 0
++ {3*period + edge} {vdd} {3*period + 187.3n} {vdd} {3*period + 187.3n + edge} 0
++ {4*period} 0 {4*period + edge} {vdd} {4*period + 187.3n} {vdd}
++ {4*period + 187.3n + edge} 0)
+rphi1 phi1_src phi1 50
+vphi1e phi1e_src 0 pwl(0 0 {edge} {vdd} {184.3n} {vdd} {184.3n + edge} 0
++ {period} 0 {period + edge} {vdd} {period + 184.3n} {vdd}
++ {period + 184.3n + edge} 0 {2*period} 0 {2*period + edge} {vdd}
++ {2*period + 184.3n} {vdd} {2*period + 184.3n + edge} 0 {3*period} 0
++ {3*period + edge} {vdd} {3*period + 184.3n} {vdd} {3*period + 184.3n + edge} 0
++ {4*period} 0 {4*period + edge} {vdd} {4*period + 184.3n} {vdd}
++ {4*period + 184.3n + edge} 0)
+rphi1e phi1e_src phi1e 50
+vphi2 phi2_src 0 pwl(0 0 {195.3n} 0 {195.3n + edge} {vdd} {382.6n} {vdd} {382.6n + edge} 0
++ {period + 195.3n} 0 {period + 195.3n + edge} {vdd} {period + 382.6n} {vdd}
++ {period + 382.6n + edge} 0 {2*period + 195.3n} 0 {2*period + 195.3n + edge} {vdd}
++ {2*period + 382.6n} {vdd} {2*period + 382.6n + edge} 0 {3*period + 195.3n} 0
++ {3*period + 195.3n + edge} {vdd} {3*period + 382.6n} {vdd} {3*period + 382.6n + edge} 0
++ {4*period + 195.3n} 0 {4*period + 195.3n + edge} {vdd})
+rphi2 phi2_src phi2 50
+vphi2e phi2e_src 0 pwl(0 0 {195.3n} 0 {195.3n + edge} {vdd} {379.6n} {vdd} {379.6n + edge} 0
++ {period + 195.3n} 0 {period + 195.3n + edge} {vdd} {period + 379.6n} {vdd}
++ {period + 379.6n + edge} 0 {2*period + 195.3n} 0 {2*period + 195.3n + edge} {vdd}
++ {2*period + 379.6n} {vdd} {2*period + 379.6n + edge} 0 {3*period + 195.3n} 0
++ {3*period + 195.3n + edge} {vdd} {3*period + 379.6n} {vdd} {3*period + 379.6n + edge} 0
++ {4*period + 195.3n} 0 {4*period + 195.3n + edge} {vdd})
+rphi2e phi2e_src phi2e 50
+
+* DAC selects
+* Three and four units alternate through the warm-up, so v1 stays within 36 mV of zero, and
+* all seven are high for the step. They change 4 ns after phi1e falls.
+vsel0 sel0 0 {vdd}
+vsel1 sel1 0 {vdd}
+vsel2 sel2 0 {vdd}
+vsel3 sel3_src 0 pwl(0 0 {period + 188n} 0 {period + 188n + edge} {vdd} {2*period + 188n} {vdd}
++ {2*period + 188n + edge} 0 {3*period + 188n} 0 {3*period + 188n + edge} {vdd})
+rsel3 sel3_src sel3 50
+vsel4 sel4_src 0 pwl(0 0 {4*period + 188n} 0 {4*period + 188n + edge} {vdd})
+rsel4 sel4_src sel4 50
+vsel5 sel5_src 0 pwl(0 0 {4*period + 188n} 0 {4*period + 188n + edge} {vdd})
+rsel5 sel5_src sel5 50
+vsel6 sel6_src 0 pwl(0 0 {4*period + 188n} 0 {4*period + 188n + edge} {vdd})
+rsel6 sel6_src sel6 50
+
+xbias vdd 0 ibias1 ibias2 bias
+xint1 vdd 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 v1p v1n ibias1 integrator1
+xnext vdd 0 v1p v1n vcm vrefn phi1 phi1e phi2 sampler2
+
+* second integrator's bias input
+xload2 ibias2 ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
+
+* starting charge
+* The summing nodes and the CMFB node keep whatever charge they start with, so the transient
+* starts from the steady state: outputs at vcm, summing nodes at vrefn and the CMFB node at
+* the replica level that the control block reads from a first operating point.
+.ic v(v1p)=0.9 v(v1n)=0.9 v(xint1.sump)=0.4 v(xint1.sumn)=0.4 v(xint1.cmfb)={cmfb_start}
++ v(xint1.xframe.xcmfb.charge_p)={cmfb_start} v(xint1.xframe.xcmfb.charge_n)={cmfb_start}
++ v(xint1.xframe.xcmfb.level_p)=0.9 v(xint1.xframe.xcmfb.level_n)=0.9
+
+.control
+set num_threads=1
+op
+let level = v(xint1.vbcm)
+alterparam cmfb_start = $&level
+reset
+
+save v(v1p) v(v1n)
+
+* step, then the last exit from 0.1% of it around the final value
+tran 0.5n $&stop
+let vod = v(v1p) - v(v1n)
+meas tran initial find vod at=$&step_start
+meas tran final find vod at=$&step_end
+let step = final - initial
+let band = 0.001*abs(step)
+let window = (time ge $&step_start) * (time le $&step_end)
+let outside = window * (abs(vod - final) gt band)
+let last_exit = vecmax(outside*time)
+let settle_ns = 1e9*(last_exit - $&step_start)
+let step_mv = 1000*step
+echo "step_mv = $&step_mv"
+echo "settle_ns = $&settle_ns"
+.endc
+
+.end
