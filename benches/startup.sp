@@ -14,11 +14,10 @@ rsupply supply vdd 1
 xbias vdd 0 ibias1 ibias2 bias
 
 * OTA ibias inputs
-* Each output is loaded by a diode-connected pfet_01v8_lvt from vdd, which stands
-* for the ibias input of an OTA.
+* Each output is loaded by a copy of the OTAs' reference diode.
 vmeter load1 ibias1 0
-xload1 load1 load1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload2 ibias2 ibias2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload1 load1 load1 vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
+xload2 ibias2 ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 
 * forced copy
 * The same bias on a steady supply, with its core started by .ic. Its final
@@ -27,8 +26,8 @@ vforced supplyf 0 {vdd}
 rforced supplyf vddf 1
 xforced vddf 0 fibias1 fibias2 bias
 vmeterf loadf1 fibias1 0
-xloadf1 loadf1 loadf1 vddf vddf sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xloadf2 fibias2 fibias2 vddf vddf sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadf1 loadf1 loadf1 vddf vddf sky130_fd_pr__pfet_01v8 w=56 l=2 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
+xloadf2 fibias2 fibias2 vddf vddf sky130_fd_pr__pfet_01v8 w=56 l=2 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 .ic v(xforced.nbias)=0.6 v(xforced.pbias)={vdd-0.8}
 
 .control

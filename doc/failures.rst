@@ -18,3 +18,82 @@ False start-up time from integration ringing
 
 Bias current too low with a 28 um resistor
    The first res_high_po leg was 28 um long and gave 8.2 uA instead of 10 uA. We cut it to 25 um.
+
+OTAs and common-mode feedback
+-----------------------------
+
+Whole folding sinks on the common-mode node
+   The first OTAs put both folding sinks on the CMFB node, about 4 pF of gate against two
+   50 fF sense capacitors. The sensing was cut 40 times, so switch charge moved the phi1 output
+   common mode by 165 mV. Four fifths of each sink now sit on vbcm and one fifth (the trim
+   devices) on the CMFB node.
+
+CMFB built from the integrator's transmission gates
+   The 10 um gates' channel charge on 50 fF moved the common mode by about 100 mV. The CMFB
+   now has its own 0.5 um LVT gates, and its capacitors grew to 150 fF, which took the phi1
+   common-mode shift at ff_cold from 18 mV to under 10 mV.
+
+Replica branch off by up to 12%
+   The replica sink was 10% narrow, its source saw 1.13 V of vsd against 0.24 V in the signal
+   branch, and its single narrow devices were 5% off in current. Together they set the output
+   common mode up to 47 mV away from vcm. The replica now copies one finger of each device it
+   stands for, and has its own pmos cascode.
+
+Multi-finger trims and model binning
+   With signoff's HSPICE-compatible mode, an nf=11 trim device carried 7% more current a finger
+   than its single-finger replica. The trims are written as repeated single-finger instances.
+
+A second stable state
+   The replica's cascode bias came from a sink gated by vbcm, a loop that can rest with vbcm at
+   ground. The operating point of OTA2 found it at ss_hot (2.9 dB of gain). That sink now has
+   its own mirror from ibias.
+
+Tail current above twice a branch
+   At 0.8 V of vsd the tail ran 2% above twice the source current and shifted the output common
+   mode by 5 to 10 mV. The tail is 1.8% narrower.
+
+Sink flicker noise
+   OTA1's sinks near weak inversion had 2.3 times the input pair's gm and dominated the noise at
+   20 uV in the band. Sinks at l = 5 and trims at l = 2 bring it to 11 to 13 uV.
+
+OTA2 bandwidth after the larger CMFB capacitors
+   They pulled OTA2's bandwidth at ss_hot to about 31 MHz. Its core current went up 17%.
+
+Switches
+--------
+
+Transmission gate at mid-rail
+   The first gate peaked at 1.45 kohm near 0.95 V at ss_cold, where the nfet is nearly off from
+   body effect and the 10 um LVT pfet was too weak. The pfet went to 24 um and the nfet to 8 um,
+   for 0.77 kohm at most.
+
+DAC reset to vcm
+   The DAC unit's 5 um reset devices peaked at 3.0 kohm at ss_cold. They now match the
+   transmission gate.
+
+Diffusion areas of the vrefp switch
+   The four-finger pfet had the drain area of one strip. Corrected.
+
+Simulation time
+---------------
+
+A third of the modulator in DAC gating
+   Each DAC unit first made its own phase and select inverses, 18 devices a unit and a third of
+   the modulator's devices. The units now take phi1b and phi2b from their integrator and make
+   the low-side gate as a NOR of select and phi2b, 12 devices a unit.
+
+Bench pitfalls
+--------------
+
+Charge summed in .meas
+   The DAC unit bench first read 0.01 to 0.02% of spread between identical units, because
+   integrating the holding source's current in .meas does not follow the simulator's own charge
+   steps. A bench-only meter capacitor, fed a copy of that current, reads 0.001 to 0.004%.
+
+Large inductors at t = 0
+   Holding the loop benches' operating point with plain large inductors stopped the transient
+   at its first step (timestep too small). Behavioural gyrators that act only at DC replace them.
+
+Gain from the current run of Tian's probe
+   The injected current flows into the OTA output, so the gain read from that run was near
+   0 dB. The gain is read from the voltage run.
