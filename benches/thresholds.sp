@@ -46,32 +46,44 @@ ct5 t5 0 3f
 ct6 t6 0 3f
 
 .save v(clk) v(vdd) v(vrefp) v(vrefn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
+.save v(xquantizer.tap4) v(xquantizer.tap5) v(xquantizer.tap6) v(xquantizer.tap7)
+.save v(xquantizer.tap8) v(xquantizer.tap9) v(xquantizer.tap10)
+.save i(vsupply) i(vrefp_source) i(vrefn_source)
 
 .control
 set num_threads=1
 
-* bisection on each comparator
-* The bracket is m +- 1 LSB and nine halvings leave 0.004 LSB. The decision is read when
-* phi1e falls, 184.3 ns after phi1 rises at 10 ns.
-let lsb_ideal = 1/7
+* results, kept in the constant plot
+* Each tran opens a new plot and drops the measures of the last one, so every result is
+* copied into these vectors before the next run.
 let threshold = vector(7)
+let reference = vector(7)
 let lsb = vector(7)
 let decision = vector(7)
+let ladder_current = 0
+let power = 0
+
+* bisection on each comparator
+* The bracket is m +- 0.5 LSB, twice the limit, and six halvings leave 0.008 LSB. A threshold
+* outside the bracket reads as its edge, which fails the row as it should. The decision is read
+* in the second cycle, when phi1e falls 184.3 ns after phi1 rises at 400.6 ns. The first cycle starts
+* from the operating point instead of a previous decision, and the ladder's taps take more than
+* a period to recover from kickback.
 let k = 0
 while k < 7
   let m = k - 3
-  let low = (m - 1) * lsb_ideal
-  let high = (m + 1) * lsb_ideal
+  let low = (m - 0.5) / 7
+  let high = (m + 0.5) / 7
   let step = 0
-  while step < 9
+  while step < 6
     let middle = (low + high) / 2
     alterparam vdiff = $&middle
     alterparam vafter = $&middle
     alterparam vlast = $&middle
     reset
-    tran 0.1n 200n
-    meas tran decided find v(t$&k) at=194.3n
-    meas tran supply_now find v(vdd) at=194.3n
+    tran 1n 586n
+    meas tran decided find v(t$&k) at=584.9n
+    meas tran supply_now find v(vdd) at=584.9n
     if decided > supply_now / 2
       let high = middle
     else
@@ -80,31 +92,54 @@ while k < 7
     let step = step + 1
   end
   let threshold[k] = (low + high) / 2
-  meas tran refp_pin find v(vrefp) at=194.3n
-  meas tran refn_pin find v(vrefn) at=194.3n
+
+  * taps and references before the second clock edge
+  let tap_high = 7 + m
+  let tap_low = 7 - m
+  meas tran high_now find v(xquantizer.tap$&tap_high) at=399n
+  meas tran low_now find v(xquantizer.tap$&tap_low) at=399n
+  meas tran refp_pin find v(vrefp) at=399n
+  meas tran refn_pin find v(vrefn) at=399n
+  let reference[k] = high_now - low_now
   let lsb[k] = (refp_pin - refn_pin) / 7
 
-  * decision time
-  * Three cycles at 1 mV below, above and below the threshold, timed from phi1 at the pin
-  * to the output crossing half the supply, rising and then falling.
-  let below = threshold[k] - 1m
-  let above = threshold[k] + 1m
-  alterparam vdiff = $&below
-  alterparam vafter = $&above
-  alterparam vlast = $&below
-  reset
-  tran 0.1n 830n
-  let half = supply_now / 2
-  meas tran clock_rise when v(clk)=$&half rise=2
-  meas tran output_rise when v(t$&k)=$&half rise=1 td=300n
-  meas tran clock_third when v(clk)=$&half rise=3
-  meas tran output_fall when v(t$&k)=$&half fall=1 td=700n
-  let decision[k] = max(output_rise - clock_rise, output_fall - clock_third)
+  * decision time, ladder current and power, middle comparator
+  * Three cycles at 10 mV below, above and below the threshold, timed from phi1 at the pin
+  * to the output crossing half the supply, rising and then falling. The threshold moves by
+  * more than 5 mV with the previous decision at ff_cold, so a smaller step can leave the output
+  * unchanged. One comparator stands for the seven to keep a sample near a CPU minute.
+  if k = 3
+    let below = threshold[k] - 10m
+    let above = threshold[k] + 10m
+    alterparam vdiff = $&below
+    alterparam vafter = $&above
+    alterparam vlast = $&below
+    reset
+    tran 1n 830n
+    meas tran supply_run find v(vdd) at=100n
+    let half = supply_run / 2
+    meas tran clock_rise when v(clk)=$&half rise=2
+    meas tran output_rise when v(t$&k)=$&half rise=1 td=300n
+    meas tran clock_third when v(clk)=$&half rise=3
+    meas tran output_fall when v(t$&k)=$&half fall=1 td=700n
+    let rise_delay = output_rise - clock_rise
+    let fall_delay = output_fall - clock_third
+    if rise_delay > fall_delay
+      let decision[k] = rise_delay
+    else
+      let decision[k] = fall_delay
+    end
+    meas tran ladder_average avg i(vrefp_source) from=400.625n to=791.25n
+    meas tran supply_average avg i(vsupply) from=400.625n to=791.25n
+    meas tran refn_average avg i(vrefn_source) from=400.625n to=791.25n
+    let ladder_current = -ladder_average
+    let power = -(supply_run * supply_average + 1.4 * ladder_average + 0.4 * refn_average)
+  end
   let k = k + 1
 end
 
 * results
-let errors = (threshold - (vector(7) - 3) * lsb) / lsb
+let errors = (threshold - reference) / lsb
 let k = 0
 while k < 7
   let n = k + 1
@@ -113,8 +148,12 @@ while k < 7
   echo "error{$index}_lsb = $&error_now"
   let k = k + 1
 end
-let decision_ns = vecmax(decision) * 1e9
+let decision_ns = decision[3] * 1e9
 echo "decision_ns = $&decision_ns"
+let ladder_ua = ladder_current * 1e6
+echo "ladder_ua = $&ladder_ua"
+let quantizer_uw = power * 1e6
+echo "quantizer_uw = $&quantizer_uw"
 .endc
 
 .end
