@@ -4,8 +4,8 @@ Design review
 The plan was reviewed once before any design work, by reading and arithmetic, and fixed where
 a failing case was shown. A second reading of the plan and the specification later added one
 case. Each case below has its severity, the fix that went in (or the reason for none), the
-test or run that covers it, and where that stands. Figures are from the schematic, in the sign-off
-run named under Status unless another run is given.
+test or run that covers it, and where that stands. Figures are from the schematic, in the whole
+sign-off run named in the README's results.
 
 Severity is *blocks* when the modulator or a row cannot work as planned, *agreement* when a row
 of the model's agreement would fail, and *costs margin* when a budget is optimistic.
@@ -69,8 +69,8 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
        model will take vrefp - vrefn at the pins.
      - track at ff_cold at +50% prints vrefp - vrefn at the pins (vref_pins_mv). agree is
        not built yet.
-     - Ladder part held (see vref_pins_mv in the results). The agreement row is pending
-       until the model exists.
+     - Ladder part held. The references read 999.75 mV at the pins at ff_cold, so the
+       ladder's 9.5 uA costs 0.025% FS. The agreement row is pending until the model exists.
    * - 6
      - OTA1 settling at ss_hot. High poly cuts the bias's gm and high MIM adds load, so tau
        grows to about 20 ns and the 0.1% settling reaches 150 ns.

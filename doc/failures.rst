@@ -74,6 +74,47 @@ DAC reset to vcm
 Diffusion areas of the vrefp switch
    The four-finger pfet had the drain area of one strip. Corrected.
 
+Quantizer
+---------
+
+StrongARM with almost no input gain
+   The first cut was a StrongARM. Its strong tail collapsed both drains in about 0.5 ns, before
+   the input pairs could build a difference. The comparator is now a double-tail design with a
+   weak first-stage tail and 45 fF on each drain.
+
+Kickback from seven comparators
+   When the input devices turned on, their channel charge pulled v2 down by 50 to 100 mV
+   through the second OTA's output resistance. The comparators far from threshold decided first
+   and their kick landed on the one still deciding, so the outer thresholds sat at 1 LSB. The
+   first stage's drains are now released about 15 ns after phi1 rises (70 kohm of poly into
+   150 fF), once v2 has recovered.
+
+Ladder taps that remember the last decision
+   With 2 pF on each tap and about 120 kohm of ladder, a tap takes over 100 ns to recover from a
+   kick. The first and later cycles disagreed by up to 0.15 LSB. Once a decision is made, the
+   comparator now stops its first stage and precharges it, which returns the charge within a
+   few ns, and the thresholds bench reads the second cycle.
+
+Unequal load on the decision nodes
+   The SR latch loaded the two decision nodes by its stored state, an offset of 9.4 mV at tt.
+   Inverters now sit between the latch nodes and the SR latch.
+
+Set and reset together
+   Both latch outputs could rise at once and set and reset the SR latch together, which gave
+   wrong decisions that moved with the time step. A stronger nmos cross pair, skewed set and
+   reset inverters and a slower done path fixed it.
+
+Latch current while waiting for release
+   The latch drew current during the release wait and the quantizer took 63 uW. The latch is
+   enabled only when the first stage is released, for 30 uW.
+
+Ladder current at ff_cold
+   33 um segments drew 10.86 uA at ff_cold. The segments are 38 um long, for 9.5 uA.
+
+Bench results lost between runs
+   Each tran opens a new plot, so a measure taken before it was gone when the decision time was
+   computed, and decision_ns printed 6e9. Results are copied into vectors of the constant plot.
+
 Simulation time
 ---------------
 
