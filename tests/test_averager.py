@@ -1,3 +1,4 @@
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -5,7 +6,17 @@ import pytest
 
 from loris import averager, rawfile
 
-CASES = Path(__file__).parent / "cases"
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import make_cases  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    # The raw files are written for each test run rather than kept in git.
+    folder = tmp_path_factory.mktemp("cases")
+    make_cases.main(folder)
+    return folder
+
 
 
 def triangle_mean(codes):
@@ -15,44 +26,44 @@ def triangle_mean(codes):
     return sum(w * (2 * c - 7) / 7 for w, c in zip(weights, window)) / sum(weights)
 
 
-def test_steady_code_matches_its_level():
-    mean, applied, error = averager.measure(CASES / "steady_five.raw")
+def test_steady_code_matches_its_level(cases):
+    mean, applied, error = averager.measure(cases / "steady_five.raw")
     assert mean == pytest.approx(3 / 7, abs=1e-12)
     assert applied == pytest.approx(3 / 7, abs=1e-12)
     assert error == pytest.approx(0.0, abs=1e-9)
 
 
-def test_codes_are_weighted_by_a_triangle():
+def test_codes_are_weighted_by_a_triangle(cases):
     codes = [0] * 16 + [0] * 32 + [7] * 32 + [0] * 32 + [3] * 8
     flat = np.mean([(2 * c - 7) / 7 for c in codes[16:112]])
-    mean, _, error = averager.measure(CASES / "middle.raw")
+    mean, _, error = averager.measure(cases / "middle.raw")
     assert mean == pytest.approx(triangle_mean(codes), abs=1e-12)
     assert abs(mean - flat) > 0.01
     assert error == pytest.approx(100 * triangle_mean(codes), abs=1e-9)
 
 
-def test_error_sign_follows_the_input():
+def test_error_sign_follows_the_input(cases):
     # pattern.raw: settling codes at 0, a pattern, and -0.2 V applied
-    waves = rawfile.read(CASES / "pattern.raw")
+    waves = rawfile.read(cases / "pattern.raw")
     codes = averager.codes_per_cycle(waves["time"], waves["clock"], [waves[f"code{b}"] for b in range(3)], 1.8)
     expected = triangle_mean(list(codes))
-    mean, applied, error = averager.measure(CASES / "pattern.raw")
+    mean, applied, error = averager.measure(cases / "pattern.raw")
     assert applied == pytest.approx(-0.2)
     assert mean == pytest.approx(expected, abs=1e-12)
     assert error == pytest.approx(100 * (expected + 0.2), abs=1e-9)
     assert error > 0
 
 
-def test_settling_codes_are_dropped():
-    waves = rawfile.read(CASES / "pattern.raw")
+def test_settling_codes_are_dropped(cases):
+    waves = rawfile.read(cases / "pattern.raw")
     codes = averager.codes_per_cycle(waves["time"], waves["clock"], [waves[f"code{b}"] for b in range(3)], 1.8)
     assert list(codes[:16]) == [0] * 16
     assert min(codes[16:112]) >= 2
 
 
-def test_code_is_read_after_the_falling_edge():
+def test_code_is_read_after_the_falling_edge(cases):
     # the code is valid for only 150 ns after each falling edge, so a reading on the rising edge sees 0
-    mean, _, _ = averager.measure(CASES / "window.raw")
+    mean, _, _ = averager.measure(cases / "window.raw")
     assert mean == pytest.approx(3 / 7, abs=1e-12)
 
 
@@ -63,19 +74,19 @@ def test_falling_edges_are_found_not_rising_ones():
     assert edges == pytest.approx([2.5])
 
 
-def test_too_few_cycles_fail():
+def test_too_few_cycles_fail(cases):
     with pytest.raises(averager.TrackError, match="99 codes"):
-        averager.measure(CASES / "short.raw")
+        averager.measure(cases / "short.raw")
 
 
-def test_truncated_raw_fails():
+def test_truncated_raw_fails(cases):
     with pytest.raises(rawfile.RawFileError, match="truncated"):
-        averager.measure(CASES / "truncated.raw")
+        averager.measure(cases / "truncated.raw")
 
 
-def test_garbled_raw_fails():
+def test_garbled_raw_fails(cases):
     with pytest.raises(rawfile.RawFileError, match="header"):
-        averager.measure(CASES / "garbled.raw")
+        averager.measure(cases / "garbled.raw")
 
 
 def test_missing_file_fails_from_the_command(tmp_path, capsys):
@@ -83,12 +94,12 @@ def test_missing_file_fails_from_the_command(tmp_path, capsys):
     assert "averager:" in capsys.readouterr().err
 
 
-def test_command_prints_the_figures(capsys):
-    assert averager.main(["averager", str(CASES / "steady_five.raw")]) == 0
+def test_command_prints_the_figures(cases, capsys):
+    assert averager.main(["averager", str(cases / "steady_five.raw")]) == 0
     assert "error_pct = 0.0000" in capsys.readouterr().out
 
 
-def test_ngspice_vector_names_are_read():
-    mean, applied, _ = averager.measure(CASES / "ngspice_names.raw")
+def test_ngspice_vector_names_are_read(cases):
+    mean, applied, _ = averager.measure(cases / "ngspice_names.raw")
     assert mean == pytest.approx(3 / 7, abs=1e-12)
     assert applied == pytest.approx(3 / 7, abs=1e-12)

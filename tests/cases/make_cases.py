@@ -1,5 +1,6 @@
-"""Writes the synthetic track runs in this folder (python3 tests/cases/make_cases.py)."""
+"""Writes the synthetic track runs that the averager's tests read, into a folder given or this one."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -44,34 +45,34 @@ def write(path, waves, title="synthetic track run, written by tests/cases/make_c
     path.write_bytes(("\n".join(header) + "\n").encode() + table.tobytes())
 
 
-def main():
+def main(folder=HERE):
     generator = np.random.default_rng(5)
     steady = [5] * 120
-    write(HERE / "steady_five.raw", run(steady, 3 / 7))
+    write(folder / "steady_five.raw", run(steady, 3 / 7))
 
     # full scale in the middle third weighs more under a triangle than under a flat mean
     middle = [0] * 16 + [0] * 32 + [7] * 32 + [0] * 32 + [3] * 8
-    write(HERE / "middle.raw", run(middle, 0.0))
+    write(folder / "middle.raw", run(middle, 0.0))
 
     # settling codes at the bottom, then a fixed random pattern
     pattern = [0] * 16 + list(generator.integers(2, 7, 96)) + [4] * 8
-    write(HERE / "pattern.raw", run(pattern, -0.2))
+    write(folder / "pattern.raw", run(pattern, -0.2))
 
     # the code is valid for 150 ns after each falling edge only
-    write(HERE / "window.raw", run(steady, 3 / 7, window=150e-9))
+    write(folder / "window.raw", run(steady, 3 / 7, window=150e-9))
 
     # names as ngspice writes them for vectors made by let
     named = run(steady, 3 / 7)
-    write(HERE / "ngspice_names.raw", {name if name in ("time", "vin") else f"v({name})": values
+    write(folder / "ngspice_names.raw", {name if name in ("time", "vin") else f"v({name})": values
                                        for name, values in named.items()})
 
     short = run([5] * 100, 3 / 7)
-    write(HERE / "short.raw", short)
+    write(folder / "short.raw", short)
 
-    whole = (HERE / "steady_five.raw").read_bytes()
-    (HERE / "truncated.raw").write_bytes(whole[: len(whole) - 4000])
-    (HERE / "garbled.raw").write_bytes(whole.replace(b"No. Points:", b"No. Pts", 1))
+    whole = (folder / "steady_five.raw").read_bytes()
+    (folder / "truncated.raw").write_bytes(whole[: len(whole) - 4000])
+    (folder / "garbled.raw").write_bytes(whole.replace(b"No. Points:", b"No. Pts", 1))
 
 
 if __name__ == "__main__":
-    main()
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else HERE)

@@ -129,6 +129,6 @@ failed stands in signoff/pending, the list of figures not yet met and parts not 
 | rtl/ | the averaging pointer and its d_cosim wrapper |
 | benches/ | ngspice decks, the logic benches and the modulator's fixture |
 | loris/ | the averager that reads the track run's raw file |
-| tests/ | tests of the averager (cases/ holds their inputs, written by tests/cases/make_cases.py) and the planted faults (faults/) |
+| tests/ | tests of the averager (cases/ holds the generator of their synthetic track runs, which the tests run into a temporary folder) and the planted faults (faults/) |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | doc/ | the design review and the design failures met |
