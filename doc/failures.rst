@@ -123,6 +123,17 @@ A third of the modulator in DAC gating
    the modulator's devices. The units now take phi1b and phi2b from their integrator and make
    the low-side gate as a NOR of select and phi2b, 12 devices a unit.
 
+Track run over its CPU budget
+   The whole-modulator track run takes 18 to 25 CPU minutes at tt against the plan's 5, and it
+   stays in the pending list. Three attempts are recorded. Sharing the DAC gating (above) cut a
+   third of the devices. Letting the transient step up to 10 ns instead of 0.2 ns cut the time
+   points of the quiet parts of each cycle, about a third of the time in a 2 us run. Solver
+   options (trtol, itl4, gear integration, KLU against the sparse solver, looser vntol and
+   abstol) changed nothing, and a looser reltol was not taken because the DC mean needs the
+   charge accuracy. A run spends about 20 s on subcircuit expansion, then about 370 time points
+   a cycle with five Newton iterations each. Most points sit at the clock edges and at the
+   comparators' decisions, and the double-tail comparator raised the device count again.
+
 Bench pitfalls
 --------------
 
