@@ -108,6 +108,12 @@ Latch current while waiting for release
    The latch drew current during the release wait and the quantizer took 63 uW. The latch is
    enabled only when the first stage is released, for 30 uW.
 
+Comparator offset
+   With 5 um2 input devices the comparators' offset sigma was about 12 mV, and thresholds 1, 3
+   and 5 read 0.264, 0.261 and 0.253 LSB at 3 sigma over 30 samples at tt (limit 0.25). The
+   four input devices are now 10 um2 each (two 5 um fingers, so the model bin is the same), and
+   the worst threshold reads 0.229 LSB. The delayed release absorbs the larger kick.
+
 Ladder current at ff_cold
    33 um segments drew 10.86 uA at ff_cold. The segments are 38 um long, for 9.5 uA.
 

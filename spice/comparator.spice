@@ -3,11 +3,11 @@
 .subckt comparator vdd vss inp inn refp refn clk out
 
 * input and reference pairs
-* LVT so the 0.69 V taps still conduct at ss_cold, 5 um2 each for 2.4 mV sigma
-xm1 dl inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3 dl refn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2 dr inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm4 dr refp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* LVT so the 0.69 V taps still conduct at ss_cold, 10 um2 each for 1.7 mV sigma
+xm1 dl inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm3 dl refn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2 dr inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm4 dr refp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * first-stage tail
 * long, to keep the pairs' overdrive and channel charge low
