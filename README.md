@@ -41,8 +41,8 @@ vcm, which leaves the LVT input pairs enough headroom at the slow cold corner.
 ## Results
 
 All figures are on the schematic (transistors with estimated wire loads, no layout yet), from
-the whole sign-off run `signoff run signoff/loris_delta.toml` of commit a1d5902 on 2026-12-23
-(06:10 to 06:47 UTC). Where a row is judged at four corners the worst corner is given, and
+the whole sign-off run that `.ci/run` made in a fresh clone of commit 0cac3a2, with an empty
+HOME, on 2026-12-23 (07:43 to 08:13 UTC). It ended SIGNOFF OPEN. Where a row is judged at four corners the worst corner is given, and
 signoff/pending lists every row still open.
 
 | Row | Limit | Figure | Where | Status |
@@ -50,13 +50,14 @@ signoff/pending lists every row still open.
 | OTA1 DC gain in its integrator | at least 60 dB | 69.3 dB | ff_cold | met |
 | OTA2 DC gain in its integrator | at least 60 dB | 67.6 dB | ff_cold | met |
 | OTA1 differential phase margin | at least 60 deg | 73.0 deg | ff_cold | met |
-| OTA2 differential phase margin | at least 60 deg | 80.9 deg | ss_cold | met |
+| OTA2 differential phase margin | at least 60 deg | 82.0 deg | ss_cold | met |
 | OTA1 common-mode phase margin | at least 45 deg | 86.0 deg | ss_cold | met |
-| OTA2 common-mode phase margin | at least 45 deg | 84.0 deg | ff_cold | met |
+| OTA2 common-mode phase margin | at least 45 deg | 84.4 deg | ff_cold | met |
 | First integrator settling to 0.1% | at most 150 ns | 104 ns | ss_cold | met |
-| Thresholds 1 to 7, 3 sigma of 30 samples | within 0.25 LSB | 0.264, 0.204, 0.261, 0.127, 0.253, 0.230, 0.195 LSB | tt | 1, 3 and 5 unmet |
+| Thresholds 1 to 7, 3 sigma of 30 samples | within 0.25 LSB | 0.193, 0.165, 0.229, 0.106, 0.223, 0.191, 0.189 LSB | tt | met |
+| Thresholds, stretch | within 0.15 LSB | as above | tt | only threshold 4 |
 | DAC unit spread | at most 0.1% | 0.0012% | tt | met |
-| Tracking at -50%, 0 and +50% | within 0.3% FS | 0.000, 0.000, -0.012% FS | tt | met |
+| Tracking at -50%, 0 and +50% | within 0.3% FS | 0.012, 0.000, 0.000% FS | tt | met |
 | Tracking at +50% | within 0.3% FS | -0.012% FS | every corner | met |
 | Bias start-up, 0.1 and 100 us ramps | at most 5 us | 0.173 us | ss_hot, 0.1 us | met |
 | Logic bench failures, checks | 0, at least 10,000 | 0 of 28,922 | RTL | met |
@@ -68,28 +69,29 @@ signoff/pending lists every row still open.
 | Input switch spread over 0.4 to 1.4 V (own row) | at most 1.5 kohm | 654 ohm | ss_cold | met |
 
 The references measured at the pins read 999.75 to 999.79 mV in the track runs, so the ladder's
-current costs less than 0.03% of full scale. The analog power splits into 0.687 mW from vdd and
+current costs less than 0.03% of full scale. One step of the weighted mean is 0.012% FS, so the
+tracking errors above are zero or one step. The analog power splits into 0.688 mW from vdd and
 0.011 mW from the references. ota1_loop also prints an input-referred noise estimate from .noise
 of 11 to 13 uV in the band (ngspice's devices are silent in a transient, so this is an estimate).
 
 ### CPU time
 
-CPU time of one run of each bench at tt, user time of `signoff sim ... --corner tt` (the
-thresholds and track figures come from runs while other simulations shared the machine, which
-makes them read high). The whole sign-off run above took 36 minutes on 8 cores and 226 CPU
-minutes.
+CPU time of one run of each bench at tt. The block benches are the user time of
+`signoff sim ... --corner tt` on commit a1d5902, and the thresholds, track and power figures
+are the run times in the CI run above, where eight simulations shared the machine. That whole
+run took 30 minutes on 8 cores and 189 CPU minutes.
 
 | Bench | CPU time at tt | Plan's budget |
 |---|---|---|
 | ota1_loop | 12 s | 1 min |
 | ota2_loop | 40 s | 1 min |
 | settle | 16 s | 1 min |
-| thresholds, one sample | 2.6 min | 1 min |
+| thresholds, one sample | 2.4 min | 1 min |
 | dac_units | 11 s | 0.5 min |
 | switches | 1.3 s | |
 | startup, 0.1 and 100 us ramps | 1.3 s, 2.2 s | 0.5 min |
-| track, whole modulator | 18.6 min (+50%, before the double-tail comparator), 25.5 min (-50%) | 5 min |
-| power, whole modulator, 30 cycles | 9.4 min (wall time in the sign-off run) | 1.5 min |
+| track, whole modulator | 18.6 min (+50%), 17.9 to 20.0 min over the six runs | 5 min |
+| power, whole modulator, 30 cycles | 7.2 min | 1.5 min |
 | logic, reset | 0.3 s, 0.01 s | |
 
 The track and power runs miss their budgets by four to six times and stand in the pending list.
