@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/dwa.sv
 
-.PHONY: all setup logic reset track test check clean
+.PHONY: all setup logic reset sim track overload crossings test check clean
 
 all: build/rtl/dwa_cosim.vvp
 
@@ -35,9 +35,22 @@ logic: build/rtl/dwa_tb.vvp
 reset: build/rtl/dwa_reset_tb.vvp
 	vvp -n $< | grep -v '\$$finish called'
 
+# one bench at one corner, for example make sim BENCH=settle CORNER=ss_cold
+CORNER ?= tt
+sim: all
+	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt]" >&2; exit 2; }
+	$(SIGNOFF) sim signoff/loris_delta.toml $(BENCH) --corner $(CORNER)
+
 # whole modulator at tt with +50% of full scale
 track: all
 	$(SIGNOFF) sim signoff/loris_delta.toml track --corner tt --at vin=0.5
+
+# runs outside CI, recorded in the docs
+overload: all
+	$(SIGNOFF) sim sweeps/loris_delta_sweeps.toml overload --corner tt --out build/sweeps/overload
+
+crossings: all
+	$(PYTHON) sweeps/crossings.py
 
 test:
 	$(PYTHON) -m pytest -q tests

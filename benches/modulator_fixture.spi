@@ -5,36 +5,17 @@
 .include ../spice/quantizer.spice
 .include ../spice/modulator.spice
 
-.param period=390.625n edge=1.25n vin=0.5 reset_cycles=4
+.include sources.spi
 
-* supply and references
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
-vrefp_src vrefp_src 0 1.4
-rrefp vrefp_src vrefp 10
-crefp vrefp 0 1n
-vrefn_src vrefn_src 0 0.4
-rrefn vrefn_src vrefn 10
-crefn vrefn 0 1n
-vcm_src vcm_src 0 0.9
-rcm vcm_src vcm 10
-ccm vcm 0 1n
+.param vin=0.5 reset_cycles=4 vstep=0 step_time=1m
 
-* input, vcm +- vin/2 through 500 ohm
-vinp_src vinp_src 0 {0.9 + vin/2}
+* input, vcm +- vin/2 through 500 ohm, stepping by vstep at step_time
+vinp_src vinp_src 0 pwl(0 {0.9 + vin/2} {step_time} {0.9 + vin/2} {step_time + edge} {0.9 + (vin + vstep)/2})
 rinp vinp_src vinp 500
-vinn_src vinn_src 0 {0.9 - vin/2}
+vinn_src vinn_src 0 pwl(0 {0.9 - vin/2} {step_time} {0.9 - vin/2} {step_time + edge} {0.9 - (vin + vstep)/2})
 rinn vinn_src vinn 500
 
-* clocks, 1 ns from 10 to 90%
-vphi1 phi1_src 0 pulse(0 {vdd} 0 {edge} {edge} {187.3n - edge} {period})
-rphi1 phi1_src phi1 50
-vphi1e phi1e_src 0 pulse(0 {vdd} 0 {edge} {edge} {184.3n - edge} {period})
-rphi1e phi1e_src phi1e 50
-vphi2 phi2_src 0 pulse(0 {vdd} 195.3n {edge} {edge} {187.3n - edge} {period})
-rphi2 phi2_src phi2 50
-vphi2e phi2e_src 0 pulse(0 {vdd} 195.3n {edge} {edge} {184.3n - edge} {period})
-rphi2e phi2e_src phi2e 50
+* reset
 vreset reset_src 0 pwl(0 0 {reset_cycles*period + 300n} 0 {reset_cycles*period + 300n + edge} {vdd})
 rreset reset_src reset_n 50
 

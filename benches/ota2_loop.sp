@@ -59,7 +59,7 @@ xota vdd_ota 0 sumn sump ota_outp ota_outn cmfb vbcm ibias2 ota2
 xframe vdd 0 v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 outp outn sump sumn cmfb vbcm integrator2_frame
 
 * next stage
-xquant vdd 0 outp outn vrefp vrefn phi1 t0 t1 t2 t3 t4 t5 t6 quantizer
+xquant vdd 0 outp outn vrefp vrefn phi1 phi2 t0 t1 t2 t3 t4 t5 t6 quantizer
 ct0 t0 0 3f
 ct1 t1 0 3f
 ct2 t2 0 3f

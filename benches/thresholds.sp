@@ -34,7 +34,7 @@ xron inn_drive v2n 0 sky130_fd_pr__res_high_po w=1.41 l=18.3
 xcip v2p 0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xcin v2n 0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 
-xquantizer vdd 0 v2p v2n vrefp vrefn clk t0 t1 t2 t3 t4 t5 t6 quantizer
+xquantizer vdd 0 v2p v2n vrefp vrefn clk 0 t0 t1 t2 t3 t4 t5 t6 quantizer
 
 * logic inputs
 ct0 t0 0 3f

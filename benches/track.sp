@@ -5,6 +5,7 @@ loris-delta tracking a DC input, 16 settling and 96 averaged codes
 .control
 set num_threads=1
 save v(phi1e) v(code0) v(code1) v(code2) v(vinp_src) v(vinn_src) v(supply) v(vrefp) v(vrefn)
+save v(xdut.v2p) v(xdut.v2n)
 tran 10n 44.15u
 let clock = v(phi1e)
 let code0 = v(code0)
@@ -17,5 +18,20 @@ let vref_diff = v(vrefp) - v(vrefn)
 meas tran vref_pins avg vref_diff from=6.25u to=43.75u
 let vref_mv = 1000*vref_pins
 echo "vref_pins_mv = $&vref_mv"
+
+* second integrator's swing after reset
+let v2 = v(xdut.v2p) - v(xdut.v2n)
+meas tran v2_max max v2 from=2u
+meas tran v2_min min v2 from=2u
+meas tran v2p_high max v(xdut.v2p) from=2u
+meas tran v2n_high max v(xdut.v2n) from=2u
+meas tran v2p_low min v(xdut.v2p) from=2u
+meas tran v2n_low min v(xdut.v2n) from=2u
+let v2_peak = (abs(v2_max) + abs(v2_min) + abs(abs(v2_max) - abs(v2_min))) / 2
+let v2_high = (v2p_high + v2n_high + abs(v2p_high - v2n_high)) / 2
+let v2_low = (v2p_low + v2n_low - abs(v2p_low - v2n_low)) / 2
+echo "v2_peak_v = $&v2_peak"
+echo "v2_high_v = $&v2_high"
+echo "v2_low_v = $&v2_low"
 .endc
 .end

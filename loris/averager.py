@@ -2,9 +2,10 @@
 
 Reads track.raw from the run folder ($SIGNOFF_DIR, or the path given), takes the code
 once a cycle, drops the settling codes and prints the triangular-weighted mean of the
-next ones and its error against the applied input, in % of full scale.
+next ones and its error against the input applied over those cycles, in % of full scale.
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -35,11 +36,15 @@ def falling_edges(time, clock):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def sampling_instants(time, clock):
+    """Instants at which each cycle's code is read, SAMPLE_DELAY after each falling clock edge."""
+    instants = falling_edges(time, clock) + SAMPLE_DELAY
+    return instants[instants <= time[-1]]
+
+
 def codes_per_cycle(time, clock, bits, supply):
     """Code of each cycle, read SAMPLE_DELAY after each falling clock edge."""
-    edges = falling_edges(time, clock)
-    instants = edges + SAMPLE_DELAY
-    instants = instants[instants <= time[-1]]
+    instants = sampling_instants(time, clock)
     codes = np.zeros(len(instants), dtype=int)
     for weight, bit in enumerate(bits):
         level = np.interp(instants, time, bit)
@@ -55,12 +60,12 @@ def triangular_weights(count):
     return weights / weights.sum()
 
 
-def weighted_mean(codes):
+def weighted_mean(codes, settling=SETTLING_CODES):
     """Triangular-weighted mean of the codes after the settling ones, in volts."""
-    needed = SETTLING_CODES + AVERAGED_CODES
+    needed = settling + AVERAGED_CODES
     if len(codes) < needed:
         raise TrackError(f"{len(codes)} codes, {needed} needed")
-    window = np.asarray(codes[SETTLING_CODES:needed])
+    window = np.asarray(codes[settling:needed])
     if window.min() < 0 or window.max() > LEVELS:
         raise TrackError("a code lies outside 0 to 7")
     levels = (2 * window - LEVELS) / LEVELS * FULL_SCALE
@@ -74,28 +79,37 @@ def plain_name(name):
     return name
 
 
-def measure(path):
+def measure(path, settling=SETTLING_CODES):
     waves = {plain_name(name): values for name, values in rawfile.read(path).items()}
     missing = [name for name in ("time", "clock", "code0", "code1", "code2", "vin", "supply") if name not in waves]
     if missing:
         raise TrackError(f"{path}: no vector {', '.join(missing)}")
     supply = float(np.median(waves["supply"]))
     codes = codes_per_cycle(waves["time"], waves["clock"], [waves[f"code{bit}"] for bit in range(3)], supply)
-    mean = weighted_mean(codes)
-    applied = float(np.mean(waves["vin"]))
+    mean = weighted_mean(codes, settling)
+
+    # input over the averaged cycles, which an overload run steps before them
+    instants = sampling_instants(waves["time"], waves["clock"])[settling:settling + AVERAGED_CODES]
+    applied = float(np.mean(np.interp(instants, waves["time"], waves["vin"])))
     return mean, applied, 100.0 * (mean - applied) / FULL_SCALE
 
 
 def main(argv):
-    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "track.raw"
+    parser = argparse.ArgumentParser(prog="averager", description="weighted mean of a track run's codes")
+    parser.add_argument("raw", nargs="?", type=Path,
+                        default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "track.raw")
+    parser.add_argument("--settling", type=int, default=SETTLING_CODES, help="codes dropped before the window")
+    arguments = parser.parse_args(argv[1:])
+    if arguments.settling < 0:
+        parser.error("--settling must not be negative")
     try:
-        mean, applied, error = measure(path)
+        mean, applied, error = measure(arguments.raw, arguments.settling)
     except (OSError, ValueError) as problem:
         print(f"averager: {problem}", file=sys.stderr)
         return 1
     print(f"mean_mv = {1e3 * mean:.4f}")
     print(f"applied_mv = {1e3 * applied:.4f}")
-    print(f"error_pct = {error:.4f}")
+    print(f"error_pct = {round(error, 6) + 0.0:.4f}")  # no -0.0000
     return 0
 
 

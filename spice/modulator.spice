@@ -8,7 +8,7 @@ xbias vdd vss ibias1 ibias2 bias
 * loop
 xint1 vdd vss vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e s0 s1 s2 s3 s4 s5 s6 v1p v1n ibias1 integrator1
 xint2 vdd vss v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e s0 s1 s2 s3 s4 s5 s6 v2p v2n ibias2 integrator2
-xquant vdd vss v2p v2n vrefp vrefn phi1 t0 t1 t2 t3 t4 t5 t6 quantizer
+xquant vdd vss v2p v2n vrefp vrefn phi1 phi2 t0 t1 t2 t3 t4 t5 t6 quantizer
 
 * select buffers, each drives 28 DAC switches and an inverter
 xsel0_ap sel0b sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -19,9 +19,9 @@ def cases(tmp_path_factory):
 
 
 
-def triangle_mean(codes):
+def triangle_mean(codes, start=16):
     # written apart from the product: weight k+1 rising, then falling, over the 96 codes
-    window = codes[16:112]
+    window = codes[start:start + 96]
     weights = [min(k + 1, 96 - k) for k in range(96)]
     return sum(w * (2 * c - 7) / 7 for w, c in zip(weights, window)) / sum(weights)
 
@@ -103,3 +103,29 @@ def test_ngspice_vector_names_are_read(cases):
     mean, applied, _ = averager.measure(cases / "ngspice_names.raw")
     assert mean == pytest.approx(3 / 7, abs=1e-12)
     assert applied == pytest.approx(3 / 7, abs=1e-12)
+
+
+def test_overload_run_is_averaged_after_its_settling_codes(cases):
+    # overload.raw: 40 codes of 7 at 1.1 V, then 0.25 V, 20 codes of 3 and a pattern from code 60
+    waves = rawfile.read(cases / "overload.raw")
+    codes = list(averager.codes_per_cycle(waves["time"], waves["clock"], [waves[f"code{b}"] for b in range(3)], 1.8))
+    mean, applied, error = averager.measure(cases / "overload.raw", settling=60)
+    assert applied == pytest.approx(0.25, abs=1e-12)
+    assert mean == pytest.approx(triangle_mean(codes, start=60), abs=1e-12)
+    assert error == pytest.approx(100 * (triangle_mean(codes, start=60) - 0.25), abs=1e-9)
+
+
+def test_input_is_taken_over_the_window_only(cases):
+    # with the default 16 settling codes the window holds 24 codes at 1.1 V
+    _, applied, _ = averager.measure(cases / "overload.raw")
+    assert applied == pytest.approx((24 * 1.1 + 72 * 0.25) / 96, abs=1e-9)
+
+
+def test_command_takes_the_settling_count(cases, capsys):
+    assert averager.main(["averager", str(cases / "overload.raw"), "--settling", "60"]) == 0
+    assert "applied_mv = 250.0000" in capsys.readouterr().out
+
+
+def test_negative_settling_count_fails(cases):
+    with pytest.raises(SystemExit):
+        averager.main(["averager", str(cases / "overload.raw"), "--settling", "-1"])

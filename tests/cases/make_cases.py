@@ -14,9 +14,10 @@ HERE = Path(__file__).parent
 def run(codes, vin, window=None):
     """Clock (phi1e) and code bits of a run whose register takes codes[n] at the nth falling edge.
 
-    With window set, the code returns to 0 that long after each edge, so only a reading
-    taken on the right edge sees it.
+    vin is one level for the whole run, or one level a cycle. With window set, the code
+    returns to 0 that long after each edge, so only a reading taken on the right edge sees it.
     """
+    levels = np.broadcast_to(np.asarray(vin, dtype=float), (len(codes),))
     rows = []
     for cycle, code in enumerate(codes):
         start = cycle * PERIOD
@@ -26,13 +27,16 @@ def run(codes, vin, window=None):
                  (fall + 1e-9, 0.0, previous), (fall + 2e-9, 0.0, code)]
         if window:
             marks += [(fall + window, 0.0, code), (fall + window + 1e-9, 0.0, 0)]
-        rows += marks
+        # hold the last levels to the next cycle, so the input steps only between cycles
+        if cycle < len(codes) - 1:
+            marks.append((start + PERIOD - 1e-12,) + marks[-1][1:])
+        rows += [mark + (levels[cycle],) for mark in marks]
     time = np.array([row[0] for row in rows])
     clock = np.array([row[1] for row in rows])
     code = np.array([row[2] for row in rows])
     bits = [SUPPLY * ((code >> bit) & 1) for bit in range(3)]
     return {"time": time, "clock": clock, "code0": bits[0], "code1": bits[1], "code2": bits[2],
-            "vin": np.full(len(time), vin), "supply": np.full(len(time), SUPPLY)}
+            "vin": np.array([row[3] for row in rows]), "supply": np.full(len(time), SUPPLY)}
 
 
 def write(path, waves, title="synthetic track run, written by tests/cases/make_cases.py"):
@@ -65,6 +69,10 @@ def main(folder=HERE):
     named = run(steady, 3 / 7)
     write(folder / "ngspice_names.raw", {name if name in ("time", "vin") else f"v({name})": values
                                        for name, values in named.items()})
+
+    # overload: full scale while the input is 1.1, then a step to 0.25 and a pattern after 20 codes
+    overload_codes = [7] * 40 + [3] * 20 + list(generator.integers(3, 7, 96)) + [4] * 8
+    write(folder / "overload.raw", run(overload_codes, [1.1] * 40 + [0.25] * 124))
 
     short = run([5] * 100, 3 / 7)
     write(folder / "short.raw", short)
