@@ -6,28 +6,9 @@
 * and 1e-5 brings it near 0.001%.
 .options reltol=1e-5
 
-* supply and references
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
-vrefp_src vrefp_src 0 1.4
-rrefp vrefp_src vrefp 10
-crefp vrefp 0 1n
-vrefn_src vrefn_src 0 0.4
-rrefn vrefn_src vrefn 10
-crefn vrefn 0 1n
-vcm_src vcm_src 0 0.9
-rcm vcm_src vcm 10
-ccm vcm 0 1n
+.include sources.spi
 
-* clocks, 1 ns from 10 to 90%
-vphi1 phi1_src 0 pulse(0 {vdd} 0 {edge} {edge} {187.3n - edge} {period})
-rphi1 phi1_src phi1 50
-vphi1e phi1e_src 0 pulse(0 {vdd} 0 {edge} {edge} {184.3n - edge} {period})
-rphi1e phi1e_src phi1e 50
-vphi2 phi2_src 0 pulse(0 {vdd} 195.3n {edge} {edge} {187.3n - edge} {period})
-rphi2 phi2_src phi2 50
-vphi2e phi2e_src 0 pulse(0 {vdd} 195.3n {edge} {edge} {184.3n - edge} {period})
-rphi2e phi2e_src phi2e 50
+* phase inverses of the DAC units
 vphi1b phi1b_src 0 pulse({vdd} 0 0 {edge} {edge} {187.3n - edge} {period})
 rphi1b phi1b_src phi1b 50
 vphi2b phi2b_src 0 pulse({vdd} 0 195.3n {edge} {edge} {187.3n - edge} {period})
@@ -91,21 +72,35 @@ rselb4 selb4_src selb4 50
 rselb5 selb5_src selb5 50
 rselb6 selb6_src selb6 50
 
-* DAC unit drivers, the negative side on the inverted select
-xdac_p0 vdd 0 dbp0 vrefp vrefn vcm sel0 phi1 phi1b phi2 phi2b dac_switch
-xdac_n0 vdd 0 dbn0 vrefp vrefn vcm selb0 phi1 phi1b phi2 phi2b dac_switch
-xdac_p1 vdd 0 dbp1 vrefp vrefn vcm sel1 phi1 phi1b phi2 phi2b dac_switch
-xdac_n1 vdd 0 dbn1 vrefp vrefn vcm selb1 phi1 phi1b phi2 phi2b dac_switch
-xdac_p2 vdd 0 dbp2 vrefp vrefn vcm sel2 phi1 phi1b phi2 phi2b dac_switch
-xdac_n2 vdd 0 dbn2 vrefp vrefn vcm selb2 phi1 phi1b phi2 phi2b dac_switch
-xdac_p3 vdd 0 dbp3 vrefp vrefn vcm sel3 phi1 phi1b phi2 phi2b dac_switch
-xdac_n3 vdd 0 dbn3 vrefp vrefn vcm selb3 phi1 phi1b phi2 phi2b dac_switch
-xdac_p4 vdd 0 dbp4 vrefp vrefn vcm sel4 phi1 phi1b phi2 phi2b dac_switch
-xdac_n4 vdd 0 dbn4 vrefp vrefn vcm selb4 phi1 phi1b phi2 phi2b dac_switch
-xdac_p5 vdd 0 dbp5 vrefp vrefn vcm sel5 phi1 phi1b phi2 phi2b dac_switch
-xdac_n5 vdd 0 dbn5 vrefp vrefn vcm selb5 phi1 phi1b phi2 phi2b dac_switch
-xdac_p6 vdd 0 dbp6 vrefp vrefn vcm sel6 phi1 phi1b phi2 phi2b dac_switch
-xdac_n6 vdd 0 dbn6 vrefp vrefn vcm selb6 phi1 phi1b phi2 phi2b dac_switch
+* DAC unit gating and switches, the negative side on the inverted select
+xgate_p0 vdd 0 sel0 phi2 phi2b gate_high_p0 gate_low_p0 dac_gate
+xdac_p0 vdd 0 dbp0 vrefp vrefn vcm gate_high_p0 gate_low_p0 phi1 phi1b dac_switch
+xgate_n0 vdd 0 selb0 phi2 phi2b gate_high_n0 gate_low_n0 dac_gate
+xdac_n0 vdd 0 dbn0 vrefp vrefn vcm gate_high_n0 gate_low_n0 phi1 phi1b dac_switch
+xgate_p1 vdd 0 sel1 phi2 phi2b gate_high_p1 gate_low_p1 dac_gate
+xdac_p1 vdd 0 dbp1 vrefp vrefn vcm gate_high_p1 gate_low_p1 phi1 phi1b dac_switch
+xgate_n1 vdd 0 selb1 phi2 phi2b gate_high_n1 gate_low_n1 dac_gate
+xdac_n1 vdd 0 dbn1 vrefp vrefn vcm gate_high_n1 gate_low_n1 phi1 phi1b dac_switch
+xgate_p2 vdd 0 sel2 phi2 phi2b gate_high_p2 gate_low_p2 dac_gate
+xdac_p2 vdd 0 dbp2 vrefp vrefn vcm gate_high_p2 gate_low_p2 phi1 phi1b dac_switch
+xgate_n2 vdd 0 selb2 phi2 phi2b gate_high_n2 gate_low_n2 dac_gate
+xdac_n2 vdd 0 dbn2 vrefp vrefn vcm gate_high_n2 gate_low_n2 phi1 phi1b dac_switch
+xgate_p3 vdd 0 sel3 phi2 phi2b gate_high_p3 gate_low_p3 dac_gate
+xdac_p3 vdd 0 dbp3 vrefp vrefn vcm gate_high_p3 gate_low_p3 phi1 phi1b dac_switch
+xgate_n3 vdd 0 selb3 phi2 phi2b gate_high_n3 gate_low_n3 dac_gate
+xdac_n3 vdd 0 dbn3 vrefp vrefn vcm gate_high_n3 gate_low_n3 phi1 phi1b dac_switch
+xgate_p4 vdd 0 sel4 phi2 phi2b gate_high_p4 gate_low_p4 dac_gate
+xdac_p4 vdd 0 dbp4 vrefp vrefn vcm gate_high_p4 gate_low_p4 phi1 phi1b dac_switch
+xgate_n4 vdd 0 selb4 phi2 phi2b gate_high_n4 gate_low_n4 dac_gate
+xdac_n4 vdd 0 dbn4 vrefp vrefn vcm gate_high_n4 gate_low_n4 phi1 phi1b dac_switch
+xgate_p5 vdd 0 sel5 phi2 phi2b gate_high_p5 gate_low_p5 dac_gate
+xdac_p5 vdd 0 dbp5 vrefp vrefn vcm gate_high_p5 gate_low_p5 phi1 phi1b dac_switch
+xgate_n5 vdd 0 selb5 phi2 phi2b gate_high_n5 gate_low_n5 dac_gate
+xdac_n5 vdd 0 dbn5 vrefp vrefn vcm gate_high_n5 gate_low_n5 phi1 phi1b dac_switch
+xgate_p6 vdd 0 sel6 phi2 phi2b gate_high_p6 gate_low_p6 dac_gate
+xdac_p6 vdd 0 dbp6 vrefp vrefn vcm gate_high_p6 gate_low_p6 phi1 phi1b dac_switch
+xgate_n6 vdd 0 selb6 phi2 phi2b gate_high_n6 gate_low_n6 dac_gate
+xdac_n6 vdd 0 dbn6 vrefp vrefn vcm gate_high_n6 gate_low_n6 phi1 phi1b dac_switch
 
 * capacitor array
 * The sampling capacitors' bottom plates stay on vcm (input at zero), so they

@@ -2,8 +2,10 @@ loris-delta first OTA in its integrator: loop gains, static gain and noise
 
 .include ../spice/integrator1.spice
 .include ota_sampler2.spi
+.include ../spice/modulator.spice
+.include sources.spi
 
-.param period=390.625n edge=1.25n cycles=8
+.param cycles=8
 .csparam hold1={(cycles-1)*period + 180n}
 .csparam hold2={(cycles-1)*period + 375n}
 .csparam stop={cycles*period}
@@ -11,19 +13,6 @@ loris-delta first OTA in its integrator: loop gains, static gain and noise
 
 * .noise needs the default solver
 .options sparse
-
-* supply and references
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
-vrefp_src vrefp_src 0 1.4
-rrefp vrefp_src vrefp 10
-crefp vrefp 0 1n
-vrefn_src vrefn_src 0 0.4
-rrefn vrefn_src vrefn 10
-crefn vrefn 0 1n
-vcm_src vcm_src 0 0.9
-rcm vcm_src vcm 10
-ccm vcm 0 1n
 
 * input and DAC in balance
 * Three units high give -1/7 V of DAC level, and the input sits at the same level, so the
@@ -40,24 +29,29 @@ vsel4 sel4 0 0
 vsel5 sel5 0 0
 vsel6 sel6 0 0
 
-* clocks
-* The dc values are the held phase of the .ac and .noise runs, set from the control block.
-vphi1 phi1_src 0 dc 0 pulse(0 {vdd} 0 {edge} {edge} {187.3n - edge} {period})
-rphi1 phi1_src phi1 50
-vphi1e phi1e_src 0 dc 0 pulse(0 {vdd} 0 {edge} {edge} {184.3n - edge} {period})
-rphi1e phi1e_src phi1e 50
-vphi2 phi2_src 0 dc 0 pulse(0 {vdd} 195.3n {edge} {edge} {187.3n - edge} {period})
-rphi2 phi2_src phi2 50
-vphi2e phi2e_src 0 dc 0 pulse(0 {vdd} 195.3n {edge} {edge} {184.3n - edge} {period})
-rphi2e phi2e_src phi2e 50
-
 xbias vdd 0 ibias1 ibias2 bias
+
+* second OTA's bias input
+xload2 ibias2 ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 
 * OTA in its integrator
 vmeter vdd vdd_ota 0
 xota vdd_ota 0 ota_inp sump ota_outp ota_outn cmfb vbcm ibias1 ota1
 vnoise ota_inp sumn dc 0 ac 0
-xframe vdd 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 outp outn sump sumn cmfb vbcm integrator1_frame
+xframe vdd 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e
++ gate_high_p0 gate_low_p0 gate_high_n0 gate_low_n0 gate_high_p1 gate_low_p1 gate_high_n1 gate_low_n1
++ gate_high_p2 gate_low_p2 gate_high_n2 gate_low_n2 gate_high_p3 gate_low_p3 gate_high_n3 gate_low_n3
++ gate_high_p4 gate_low_p4 gate_high_n4 gate_low_n4 gate_high_p5 gate_low_p5 gate_high_n5 gate_low_n5
++ gate_high_p6 gate_low_p6 gate_high_n6 gate_low_n6
++ outp outn sump sumn cmfb vbcm integrator1_frame
+
+* DAC gating
+xdrive vdd 0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 phi2
++ gate_high_p0 gate_low_p0 gate_high_n0 gate_low_n0 gate_high_p1 gate_low_p1 gate_high_n1 gate_low_n1
++ gate_high_p2 gate_low_p2 gate_high_n2 gate_low_n2 gate_high_p3 gate_low_p3 gate_high_n3 gate_low_n3
++ gate_high_p4 gate_low_p4 gate_high_n4 gate_low_n4 gate_high_p5 gate_low_p5 gate_high_n5 gate_low_n5
++ gate_high_p6 gate_low_p6 gate_high_n6 gate_low_n6
++ dac_drive
 
 * next stage
 xnext vdd 0 outp outn vcm vrefn phi1 phi1e phi2 sampler2
@@ -129,6 +123,8 @@ let shift = sense2 - cmfb2
 set shift_cm2 = "$&shift"
 
 * phi1 held
+* The clock sources come from the shared include, and their dc values hold a phase for .op,
+* .ac and .noise.
 alter vphi1 dc = $&supply
 alter vphi1e dc = $&supply
 alter vphi2 dc = 0
@@ -302,16 +298,32 @@ foreach level 0 0.27 -0.27 0.54 -0.54
   alter vprobe_n acmag = 0
 end
 
-* input-referred noise, phi2 held
-* ngspice's devices make no noise in a transient, so this is a .noise estimate around the held
-* operating point, from 1 Hz to the 20 kHz band edge.
+* noise at the modulator input, phi2 held
+* ngspice's devices are silent in a transient, so both figures are .noise estimates around the
+* held operating point. OTA1's input noise reaches the modulator input multiplied by
+* (Cs1 + DAC1)/Cs1 = 2. Its white floor S is sampled at the end of phi2, so what lies out to the
+* closed-loop noise bandwidth 1/(4 tau) folds into 0 to fs/2, and the band keeps 1/OSR of it.
+* Flicker noise lies in the band already and is integrated there.
+*   noise_thermal = 2 sqrt(S/(4 tau)/OSR), tau = 1/(2 pi fc), fc the phi2 loop crossover, OSR 64
+*   noise_flicker = 2 sqrt(integral from 1 Hz to 20 kHz of (input density - S))
+* S is the least input density from 100 kHz to 100 MHz, above the flicker corner.
 alter vshift_p dc = $shift_p2
 alter vshift_n dc = $shift_n2
 alter vnoise acmag = 1
 delete all
+noise v(ota_outp, ota_outn) vnoise dec 10 100k 100meg
+setplot previous
+let value = vecmin(inoise_spectrum)
+set floor = "$&value"
 noise v(ota_outp, ota_outn) vnoise dec 10 1 20k
-let noise_uv = 1e6*inoise_total
+set band = "$&inoise_total"
 alter vnoise acmag = 0
+let tau = 1/(2*pi*$fc2*1e6)
+let noise_thermal_uv = 1e6*2*sqrt($floor^2/(4*tau)/64)
+let noise_flicker_uv = 1e6*2*sqrt($band^2 - $floor^2*(20k - 1))
+let floor_nv = 1e9*$floor
+let band_uv = 1e6*$band
+echo "OTA1 input: white floor $&floor_nv nV/rtHz, 1 Hz to 20 kHz unsampled $&band_uv uV rms, tau $&tau s"
 
 * worse phase
 let gain_db = $gain1
@@ -341,7 +353,8 @@ echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_error_mv = $&cm_error_mv"
 echo "tail_headroom_mv = $&tail_headroom_mv"
 echo "gain_change = $gain_change"
-echo "noise_uv = $&noise_uv"
+echo "noise_thermal_uv = $&noise_thermal_uv"
+echo "noise_flicker_uv = $&noise_flicker_uv"
 .endc
 
 .end

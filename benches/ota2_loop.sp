@@ -1,26 +1,15 @@
-loris-delta second OTA in its integrator: loop gains
+loris-delta second OTA in its integrator: loop gains and static gain over the swing
 
 .include ../spice/integrator2.spice
 .include ../spice/quantizer.spice
+.include ../spice/modulator.spice
+.include sources.spi
 
-.param period=390.625n edge=1.25n cycles=5
+.param cycles=5
 .csparam hold1={(cycles-1)*period + 180n}
 .csparam hold2={(cycles-1)*period + 375n}
 .csparam stop={cycles*period}
 .csparam supply={vdd}
-
-* supply and references
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
-vrefp_src vrefp_src 0 1.4
-rrefp vrefp_src vrefp 10
-crefp vrefp 0 1n
-vrefn_src vrefn_src 0 0.4
-rrefn vrefn_src vrefn 10
-crefn vrefn 0 1n
-vcm_src vcm_src 0 0.9
-rcm vcm_src vcm 10
-ccm vcm 0 1n
 
 * input and DAC in balance
 * Three units high give -1/7 V of DAC level, which half of Cs2's 14 units balance at -1/14 V of
@@ -37,17 +26,6 @@ vsel4 sel4 0 0
 vsel5 sel5 0 0
 vsel6 sel6 0 0
 
-* clocks
-* The dc values are the held phase of the .ac runs, set from the control block.
-vphi1 phi1_src 0 dc 0 pulse(0 {vdd} 0 {edge} {edge} {187.3n - edge} {period})
-rphi1 phi1_src phi1 50
-vphi1e phi1e_src 0 dc 0 pulse(0 {vdd} 0 {edge} {edge} {184.3n - edge} {period})
-rphi1e phi1e_src phi1e 50
-vphi2 phi2_src 0 dc 0 pulse(0 {vdd} 195.3n {edge} {edge} {187.3n - edge} {period})
-rphi2 phi2_src phi2 50
-vphi2e phi2e_src 0 dc 0 pulse(0 {vdd} 195.3n {edge} {edge} {184.3n - edge} {period})
-rphi2e phi2e_src phi2e 50
-
 xbias vdd 0 ibias1 ibias2 bias
 
 * first OTA's bias input
@@ -56,7 +34,20 @@ xload1 ibias1 ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=4 ad=8.12 as=12
 * OTA in its integrator
 vmeter vdd vdd_ota 0
 xota vdd_ota 0 sumn sump ota_outp ota_outn cmfb vbcm ibias2 ota2
-xframe vdd 0 v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 outp outn sump sumn cmfb vbcm integrator2_frame
+xframe vdd 0 v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e
++ gate_high_p0 gate_low_p0 gate_high_n0 gate_low_n0 gate_high_p1 gate_low_p1 gate_high_n1 gate_low_n1
++ gate_high_p2 gate_low_p2 gate_high_n2 gate_low_n2 gate_high_p3 gate_low_p3 gate_high_n3 gate_low_n3
++ gate_high_p4 gate_low_p4 gate_high_n4 gate_low_n4 gate_high_p5 gate_low_p5 gate_high_n5 gate_low_n5
++ gate_high_p6 gate_low_p6 gate_high_n6 gate_low_n6
++ outp outn sump sumn cmfb vbcm integrator2_frame
+
+* DAC gating
+xdrive vdd 0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 phi2
++ gate_high_p0 gate_low_p0 gate_high_n0 gate_low_n0 gate_high_p1 gate_low_p1 gate_high_n1 gate_low_n1
++ gate_high_p2 gate_low_p2 gate_high_n2 gate_low_n2 gate_high_p3 gate_low_p3 gate_high_n3 gate_low_n3
++ gate_high_p4 gate_low_p4 gate_high_n4 gate_low_n4 gate_high_p5 gate_low_p5 gate_high_n5 gate_low_n5
++ gate_high_p6 gate_low_p6 gate_high_n6 gate_low_n6
++ dac_drive
 
 * next stage
 xquant vdd 0 outp outn vrefp vrefn phi1 phi2 t0 t1 t2 t3 t4 t5 t6 quantizer
@@ -100,8 +91,12 @@ bhold_cm cm_hold cmfb i = 1e-6*v(enable)*v(spin_cm)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(sump) v(sumn) v(cmfb) v(cm_sense) v(vcm) v(vdd) v(vdd_ota) v(sumn) v(ota_outp) v(ota_outn) v(xota.tail)
+save v(outp) v(outn) v(sump) v(sumn) v(cmfb) v(cm_sense) v(vcm) v(vdd) v(vdd_ota) v(ota_outp) v(ota_outn) v(xota.tail) v(xota.source_p)
 save i(vprobe_p) i(vmeter) @m.xota.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xota.xcascode_pp.msky130_fd_pr__pfet_01v8[vds] @m.xota.xcascode_pp.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xota.xcascode_np.msky130_fd_pr__nfet_01v8[vds] @m.xota.xcascode_np.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xota.xsource_p.msky130_fd_pr__pfet_01v8[vds] @m.xota.xsource_p.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xota.xsink_p.msky130_fd_pr__nfet_01v8[vds] @m.xota.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]
 
 * clocked transient
 tran 2n $&stop
@@ -135,6 +130,7 @@ let shift = sense2 - cmfb2
 set shift_cm2 = "$&shift"
 
 * phi1 held
+* The clock sources come from the shared include, and their dc values hold a phase for .op and .ac.
 alter vphi1 dc = $&supply
 alter vphi1e dc = $&supply
 alter vphi2 dc = 0
@@ -276,6 +272,57 @@ alter iprobe_p acmag = 0
 alter iprobe_n acmag = 0
 echo "phi2: gain $gain2 dB, crossover $fc2 MHz, margin $pm2 deg; common mode: loop gain $cm_gain2 dB, crossover $cm_fc2 MHz, margin $cm_pm2 deg, output $cm_mv2 mV off vcm"
 
+* static gain over the output swing, phi2 held
+* The differential level shift of the hold sets v2, and the inputs stay at vrefn. The last two
+* levels are the largest v2 seen in a track run (ss_cold, +75% of full scale), printed but kept
+* out of gain_change.
+set inverse0 = "0"
+set gain_change = "0"
+set gain_plus = "0"
+set gain_minus = "0"
+foreach level 0 0.42 -0.42 0.84 -0.84 1.26 -1.26
+  let shift = $shift_p2 + $level/2
+  alter vshift_p dc = $&shift
+  let shift = $shift_n2 - $level/2
+  alter vshift_n dc = $&shift
+  op
+  let v2 = v(outp) - v(outn)
+  set v2_level = "$&v2"
+  let top = v(vdd_ota) - v(xota.source_p)
+  set source_drop = "$&top"
+  let m1 = abs(@m.xota.xcascode_pp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xcascode_pp.msky130_fd_pr__pfet_01v8[vdsat])
+  let m2 = abs(@m.xota.xsource_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xsource_p.msky130_fd_pr__pfet_01v8[vdsat])
+  let m3 = abs(@m.xota.xcascode_np.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xcascode_np.msky130_fd_pr__nfet_01v8[vdsat])
+  let m4 = abs(@m.xota.xsink_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsink_p.msky130_fd_pr__nfet_01v8[vdsat])
+  echo "outp side above vdsat: pmos cascode $&m1, pmos source $&m2, nmos cascode $&m3, sink $&m4"
+  alter vprobe_p acmag = 1
+  alter vprobe_n acmag = 1
+  alter @vprobe_n[acphase] = 180
+  ac lin 1 10 10
+  let gain = abs((v(ota_outp) - v(ota_outn))/(v(sumn) - v(sump)))
+  let gain_level_db = db(gain)
+  echo "static gain $&gain_level_db dB at v2 = $v2_level V, pmos sources $source_drop V below vdd"
+  if $level eq 0.84
+    set gain_plus = "$&gain_level_db"
+  end
+  if $level eq -0.84
+    set gain_minus = "$&gain_level_db"
+  end
+  let inverse = 1/gain
+  let counted = (abs($level) gt 0) & (abs($level) lt 1)
+  if $level eq 0
+    set inverse0 = "$&inverse"
+  end
+  if counted
+    let value = abs(inverse - $inverse0)
+    if value gt $gain_change
+      set gain_change = "$&value"
+    end
+  end
+  alter vprobe_p acmag = 0
+  alter vprobe_n acmag = 0
+end
+
 * worse phase
 let gain_db = $gain1
 if $gain2 lt $gain1
@@ -303,6 +350,9 @@ echo "pm_deg = $&pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_error_mv = $&cm_error_mv"
 echo "tail_headroom_mv = $&tail_headroom_mv"
+echo "gain_change = $gain_change"
+echo "gain_plus_db = $gain_plus"
+echo "gain_minus_db = $gain_minus"
 .endc
 
 .end

@@ -2,11 +2,17 @@ loris-delta first integrator settling after a full-scale DAC step
 
 .include ../spice/integrator1.spice
 .include ota_sampler2.spi
+.include ../spice/modulator.spice
 
 .param period=390.625n edge=1.25n long=1u cmfb_start=0.65
 .csparam step_start={4*period + 195.3n}
 .csparam step_end={4*period + 195.3n + long - 5n}
 .csparam stop={4*period + 195.3n + long}
+.csparam half={vdd/2}
+
+* own sources
+* The deck writes its supply, references and clocks out rather than taking the shared
+* include, because phi2 of the step cycle stays high to the end of the run.
 
 * supply and references
 vsupply supply 0 {vdd}
@@ -78,8 +84,55 @@ vsel6 sel6_src 0 pwl(0 0 {4*period + 188n} 0 {4*period + 188n + edge} {vdd})
 rsel6 sel6_src sel6 50
 
 xbias vdd 0 ibias1 ibias2 bias
-xint1 vdd 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 v1p v1n ibias1 integrator1
+xint1 vdd 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e
++ gate_high_p0 gate_low_p0 gate_high_n0 gate_low_n0 gate_high_p1 gate_low_p1 gate_high_n1 gate_low_n1
++ gate_high_p2 gate_low_p2 gate_high_n2 gate_low_n2 gate_high_p3 gate_low_p3 gate_high_n3 gate_low_n3
++ gate_high_p4 gate_low_p4 gate_high_n4 gate_low_n4 gate_high_p5 gate_low_p5 gate_high_n5 gate_low_n5
++ gate_high_p6 gate_low_p6 gate_high_n6 gate_low_n6
++ v1p v1n ibias1 integrator1
 xnext vdd 0 v1p v1n vcm vrefn phi1 phi1e phi2 sampler2
+
+* DAC gating, loaded by the second integrator's units
+xdrive vdd 0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 phi2
++ gate_high_p0 gate_low_p0 gate_high_n0 gate_low_n0 gate_high_p1 gate_low_p1 gate_high_n1 gate_low_n1
++ gate_high_p2 gate_low_p2 gate_high_n2 gate_low_n2 gate_high_p3 gate_low_p3 gate_high_n3 gate_low_n3
++ gate_high_p4 gate_low_p4 gate_high_n4 gate_low_n4 gate_high_p5 gate_low_p5 gate_high_n5 gate_low_n5
++ gate_high_p6 gate_low_p6 gate_high_n6 gate_low_n6
++ dac_drive
+
+* the second integrator's units on the same gates, 50 fF each
+xunit2_p0 vdd 0 plate2_p0 vrefp vrefn vcm gate_high_p0 gate_low_p0 phi1 phi1b2 dac_switch
+xunit2_p1 vdd 0 plate2_p1 vrefp vrefn vcm gate_high_p1 gate_low_p1 phi1 phi1b2 dac_switch
+xunit2_p2 vdd 0 plate2_p2 vrefp vrefn vcm gate_high_p2 gate_low_p2 phi1 phi1b2 dac_switch
+xunit2_p3 vdd 0 plate2_p3 vrefp vrefn vcm gate_high_p3 gate_low_p3 phi1 phi1b2 dac_switch
+xunit2_p4 vdd 0 plate2_p4 vrefp vrefn vcm gate_high_p4 gate_low_p4 phi1 phi1b2 dac_switch
+xunit2_p5 vdd 0 plate2_p5 vrefp vrefn vcm gate_high_p5 gate_low_p5 phi1 phi1b2 dac_switch
+xunit2_p6 vdd 0 plate2_p6 vrefp vrefn vcm gate_high_p6 gate_low_p6 phi1 phi1b2 dac_switch
+xunit2_n0 vdd 0 plate2_n0 vrefp vrefn vcm gate_high_n0 gate_low_n0 phi1 phi1b2 dac_switch
+xunit2_n1 vdd 0 plate2_n1 vrefp vrefn vcm gate_high_n1 gate_low_n1 phi1 phi1b2 dac_switch
+xunit2_n2 vdd 0 plate2_n2 vrefp vrefn vcm gate_high_n2 gate_low_n2 phi1 phi1b2 dac_switch
+xunit2_n3 vdd 0 plate2_n3 vrefp vrefn vcm gate_high_n3 gate_low_n3 phi1 phi1b2 dac_switch
+xunit2_n4 vdd 0 plate2_n4 vrefp vrefn vcm gate_high_n4 gate_low_n4 phi1 phi1b2 dac_switch
+xunit2_n5 vdd 0 plate2_n5 vrefp vrefn vcm gate_high_n5 gate_low_n5 phi1 phi1b2 dac_switch
+xunit2_n6 vdd 0 plate2_n6 vrefp vrefn vcm gate_high_n6 gate_low_n6 phi1 phi1b2 dac_switch
+xcu2_p0 vrefn plate2_p0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu2_p1 vrefn plate2_p1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu2_p2 vrefn plate2_p2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu2_p3 vrefn plate2_p3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu2_p4 vrefn plate2_p4 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu2_p5 vrefn plate2_p5 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu2_p6 vrefn plate2_p6 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu2_n0 vrefn plate2_n0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu2_n1 vrefn plate2_n1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu2_n2 vrefn plate2_n2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu2_n3 vrefn plate2_n3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu2_n4 vrefn plate2_n4 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu2_n5 vrefn plate2_n5 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcu2_n6 vrefn plate2_n6 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* phase inverse for the load units
+xphi1b2_p phi1b2 phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xphi1b2_n phi1b2 phi1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second integrator's bias input
 xload2 ibias2 ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
@@ -99,7 +152,7 @@ let level = v(xint1.vbcm)
 alterparam cmfb_start = $&level
 reset
 
-save v(v1p) v(v1n)
+save v(v1p) v(v1n) v(phi2) v(gate_high_p4) v(gate_low_n4)
 
 * step, then the last exit from 0.1% of it around the final value
 tran 0.5n $&stop
@@ -113,6 +166,14 @@ let outside = window * (abs(vod - final) gt band)
 let last_exit = vecmax(outside*time)
 let settle_ns = 1e9*(last_exit - $&step_start)
 let step_mv = 1000*step
+
+* gate edges of a unit switched at the step
+meas tran phi2_rise when v(phi2)=$&half rise=1 from=$&step_start
+meas tran high_fall when v(gate_high_p4)=$&half fall=1 from=$&step_start
+meas tran low_rise when v(gate_low_n4)=$&half rise=1 from=$&step_start
+let high_ps = 1e12*(high_fall - phi2_rise)
+let low_ps = 1e12*(low_rise - phi2_rise)
+echo "gate delays from phi2: vrefp switch $&high_ps ps, vrefn switch $&low_ps ps"
 echo "step_mv = $&step_mv"
 echo "settle_ns = $&settle_ns"
 .endc

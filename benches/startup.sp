@@ -9,6 +9,8 @@
 .options method=gear
 
 * ramped supply
+* The deck keeps its own supply instead of the shared include, because the supply ramps from
+* zero. It needs no references or clocks.
 vsupply supply 0 pwl(0 0 {ramp_us*1e-6} {vdd})
 rsupply supply vdd 1
 xbias vdd 0 ibias1 ibias2 bias

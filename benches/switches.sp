@@ -1,8 +1,8 @@
 * switches: on-resistance of each analog switch from 0.3 to 1.5 V
 
-* supply and gate drive
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
+.include sources.spi
+
+* gate drive
 vhigh high 0 {vdd}
 vlow low 0 0
 
@@ -31,7 +31,8 @@ rp_phi1b high p_phi1b 50
 rp_phi2 high p_phi2 50
 rp_phi2b low p_phi2b 50
 vp_probe p_plate level 1m
-xdac_refp vdd 0 p_plate level level level p_select p_phi1 p_phi1b p_phi2 p_phi2b dac_switch
+xgate_refp vdd 0 p_select p_phi2 p_phi2b p_gate_high p_gate_low dac_gate
+xdac_refp vdd 0 p_plate level level level p_gate_high p_gate_low p_phi1 p_phi1b dac_switch
 
 * DAC unit to vrefn: select low, phi2 high
 rn_select low n_select 50
@@ -40,7 +41,8 @@ rn_phi1b high n_phi1b 50
 rn_phi2 high n_phi2 50
 rn_phi2b low n_phi2b 50
 vn_probe n_plate level 1m
-xdac_refn vdd 0 n_plate level level level n_select n_phi1 n_phi1b n_phi2 n_phi2b dac_switch
+xgate_refn vdd 0 n_select n_phi2 n_phi2b n_gate_high n_gate_low dac_gate
+xdac_refn vdd 0 n_plate level level level n_gate_high n_gate_low n_phi1 n_phi1b dac_switch
 
 * DAC unit to vcm: phi1 high
 rc_select low c_select 50
@@ -49,7 +51,8 @@ rc_phi1b low c_phi1b 50
 rc_phi2 low c_phi2 50
 rc_phi2b high c_phi2b 50
 vc_probe c_plate level 1m
-xdac_vcm vdd 0 c_plate level level level c_select c_phi1 c_phi1b c_phi2 c_phi2b dac_switch
+xgate_vcm vdd 0 c_select c_phi2 c_phi2b c_gate_high c_gate_low dac_gate
+xdac_vcm vdd 0 c_plate level level level c_gate_high c_gate_low c_phi1 c_phi1b dac_switch
 
 .control
 set num_threads=1

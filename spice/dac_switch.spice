@@ -1,22 +1,6 @@
-* DAC unit bottom-plate switches with their gating
+* DAC unit bottom-plate switches
 
-.subckt dac_switch vdd vss plate vrefp vrefn vcm select phi1 phi1b phi2 phi2b
-
-* The phase inverses come from the integrator, which makes them for its transmission gates
-* anyway. A local copy in each of the 28 units, with a select inverter, made up a third of
-* the modulator's devices and of its simulation time.
-
-* high side: gate low when select and phi2
-xhi_pa gate_high select vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhi_pb gate_high phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhi_na gate_high select hi_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhi_nb hi_mid phi2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* low side: gate high when not select and phi2, a NOR of select and phi2b
-xlo_pa lo_mid select vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, twice the width
-xlo_pb gate_low phi2b lo_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlo_na gate_low select vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlo_nb gate_low phi2b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.subckt dac_switch vdd vss plate vrefp vrefn vcm gate_high gate_low phi1 phi1b
 
 * reference switches
 * 1.4 V at the source leaves about 0.3 V of overdrive at ss_cold, so the pfet is
@@ -31,6 +15,4 @@ xcm_p plate phi1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 a
 
 * wire estimates
 cw_plate plate vss 3f
-cw_gh gate_high vss 1f
-cw_gl gate_low vss 1f
 .ends dac_switch

@@ -1,11 +1,16 @@
 * Second integrator
 
-.subckt integrator2_frame vdd vss v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 outp outn sump sumn cmfb vbcm
+.subckt integrator2_frame vdd vss v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e
++ gate_high_p0 gate_low_p0 gate_high_n0 gate_low_n0 gate_high_p1 gate_low_p1 gate_high_n1 gate_low_n1
++ gate_high_p2 gate_low_p2 gate_high_n2 gate_low_n2 gate_high_p3 gate_low_p3 gate_high_n3 gate_low_n3
++ gate_high_p4 gate_low_p4 gate_high_n4 gate_low_n4 gate_high_p5 gate_low_p5 gate_high_n5 gate_low_n5
++ gate_high_p6 gate_low_p6 gate_high_n6 gate_low_n6
++ outp outn sump sumn cmfb vbcm
 
 * phase inverses
 xphi1_p phi1b phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; about 1.3 pF of transmission-gate pfets, under 1 ns
 xphi1_n phi1b phi1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xphi2_p phi2b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; six transmission gates and 14 NOR inputs
+xphi2_p phi2b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; six transmission gates and the CMFB switches
 xphi2_n phi2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * v1 bottom plates
@@ -20,44 +25,26 @@ xreset_n topn vrefn phi1e vss nswitch
 xshare_p topp sump phi2e vss nswitch
 xshare_n topn sumn phi2e vss nswitch
 
-* select inverses for the negative side
-xselb0_p selb0 sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xselb0_n selb0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xselb1_p selb1 sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xselb1_n selb1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xselb2_p selb2 sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xselb2_n selb2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xselb3_p selb3 sel3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xselb3_n selb3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xselb4_p selb4 sel4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xselb4_n selb4 sel4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xselb5_p selb5 sel5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xselb5_n selb5 sel5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xselb6_p selb6 sel6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xselb6_n selb6 sel6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* DAC units, the negative side on the inverted select
-xdac_p0 vdd vss dbp0 vrefp vrefn vcm sel0 phi1 phi1b phi2 phi2b dac_switch
-xdac_n0 vdd vss dbn0 vrefp vrefn vcm selb0 phi1 phi1b phi2 phi2b dac_switch
-xdac_p1 vdd vss dbp1 vrefp vrefn vcm sel1 phi1 phi1b phi2 phi2b dac_switch
-xdac_n1 vdd vss dbn1 vrefp vrefn vcm selb1 phi1 phi1b phi2 phi2b dac_switch
-xdac_p2 vdd vss dbp2 vrefp vrefn vcm sel2 phi1 phi1b phi2 phi2b dac_switch
-xdac_n2 vdd vss dbn2 vrefp vrefn vcm selb2 phi1 phi1b phi2 phi2b dac_switch
-xdac_p3 vdd vss dbp3 vrefp vrefn vcm sel3 phi1 phi1b phi2 phi2b dac_switch
-xdac_n3 vdd vss dbn3 vrefp vrefn vcm selb3 phi1 phi1b phi2 phi2b dac_switch
-xdac_p4 vdd vss dbp4 vrefp vrefn vcm sel4 phi1 phi1b phi2 phi2b dac_switch
-xdac_n4 vdd vss dbn4 vrefp vrefn vcm selb4 phi1 phi1b phi2 phi2b dac_switch
-xdac_p5 vdd vss dbp5 vrefp vrefn vcm sel5 phi1 phi1b phi2 phi2b dac_switch
-xdac_n5 vdd vss dbn5 vrefp vrefn vcm selb5 phi1 phi1b phi2 phi2b dac_switch
-xdac_p6 vdd vss dbp6 vrefp vrefn vcm sel6 phi1 phi1b phi2 phi2b dac_switch
-xdac_n6 vdd vss dbn6 vrefp vrefn vcm selb6 phi1 phi1b phi2 phi2b dac_switch
+* DAC units, gated by the modulator's dac_drive
+xdac_p0 vdd vss dbp0 vrefp vrefn vcm gate_high_p0 gate_low_p0 phi1 phi1b dac_switch
+xdac_n0 vdd vss dbn0 vrefp vrefn vcm gate_high_n0 gate_low_n0 phi1 phi1b dac_switch
+xdac_p1 vdd vss dbp1 vrefp vrefn vcm gate_high_p1 gate_low_p1 phi1 phi1b dac_switch
+xdac_n1 vdd vss dbn1 vrefp vrefn vcm gate_high_n1 gate_low_n1 phi1 phi1b dac_switch
+xdac_p2 vdd vss dbp2 vrefp vrefn vcm gate_high_p2 gate_low_p2 phi1 phi1b dac_switch
+xdac_n2 vdd vss dbn2 vrefp vrefn vcm gate_high_n2 gate_low_n2 phi1 phi1b dac_switch
+xdac_p3 vdd vss dbp3 vrefp vrefn vcm gate_high_p3 gate_low_p3 phi1 phi1b dac_switch
+xdac_n3 vdd vss dbn3 vrefp vrefn vcm gate_high_n3 gate_low_n3 phi1 phi1b dac_switch
+xdac_p4 vdd vss dbp4 vrefp vrefn vcm gate_high_p4 gate_low_p4 phi1 phi1b dac_switch
+xdac_n4 vdd vss dbn4 vrefp vrefn vcm gate_high_n4 gate_low_n4 phi1 phi1b dac_switch
+xdac_p5 vdd vss dbp5 vrefp vrefn vcm gate_high_p5 gate_low_p5 phi1 phi1b dac_switch
+xdac_n5 vdd vss dbn5 vrefp vrefn vcm gate_high_n5 gate_low_n5 phi1 phi1b dac_switch
+xdac_p6 vdd vss dbp6 vrefp vrefn vcm gate_high_p6 gate_low_p6 phi1 phi1b dac_switch
+xdac_n6 vdd vss dbn6 vrefp vrefn vcm gate_high_n6 gate_low_n6 phi1 phi1b dac_switch
 
 * capacitors
 xcaps topp topn csbp csbn dbp0 dbp1 dbp2 dbp3 dbp4 dbp5 dbp6 dbn0 dbn1 dbn2 dbn3 dbn4 dbn5 dbn6 sump sumn outp outn vss int2_caps
 
-* amplifier and common-mode loop
-* sump gathers the v1p side's charge, so it drives the inverting input
-xota vdd vss sumn sump outp outn cmfb vbcm ibias ota2
+* common-mode loop
 xcmfb vdd vss outp outn vcm vbcm cmfb phi1 phi1b phi2 phi2b cmfb
 
 * wire estimates
@@ -70,8 +57,18 @@ cw_phi2b phi2b vss 20f
 .ends integrator2_frame
 
 * The loop benches reach the amplifier's pins through the frame.
-.subckt integrator2 vdd vss v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 outp outn ibias
-xframe vdd vss v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 outp outn sump sumn cmfb vbcm integrator2_frame
+.subckt integrator2 vdd vss v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e
++ gate_high_p0 gate_low_p0 gate_high_n0 gate_low_n0 gate_high_p1 gate_low_p1 gate_high_n1 gate_low_n1
++ gate_high_p2 gate_low_p2 gate_high_n2 gate_low_n2 gate_high_p3 gate_low_p3 gate_high_n3 gate_low_n3
++ gate_high_p4 gate_low_p4 gate_high_n4 gate_low_n4 gate_high_p5 gate_low_p5 gate_high_n5 gate_low_n5
++ gate_high_p6 gate_low_p6 gate_high_n6 gate_low_n6
++ outp outn ibias
+xframe vdd vss v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e
++ gate_high_p0 gate_low_p0 gate_high_n0 gate_low_n0 gate_high_p1 gate_low_p1 gate_high_n1 gate_low_n1
++ gate_high_p2 gate_low_p2 gate_high_n2 gate_low_n2 gate_high_p3 gate_low_p3 gate_high_n3 gate_low_n3
++ gate_high_p4 gate_low_p4 gate_high_n4 gate_low_n4 gate_high_p5 gate_low_p5 gate_high_n5 gate_low_n5
++ gate_high_p6 gate_low_p6 gate_high_n6 gate_low_n6
++ outp outn sump sumn cmfb vbcm integrator2_frame
 
 * sump gathers the positive input's charge, so it drives the inverting input
 xota vdd vss sumn sump outp outn cmfb vbcm ibias ota2

@@ -61,7 +61,7 @@ xpcas_source pcas_ref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 nf=2 ad=4.0
 xpcas_mirror pcas_ref pcas_ref vss vss sky130_fd_pr__nfet_01v8 w=5.45 l=2 nf=1 ad=1.581 as=1.581 pd=11.48 ps=11.48 ; sink density
 xpcas_sink bias_pcas pcas_ref vss vss sky130_fd_pr__nfet_01v8 w=5.45 l=2 nf=1 ad=1.581 as=1.581 pd=11.48 ps=11.48 ; 5 uA, copy of the mirror diode
 xpcas_diode bias_pcas bias_pcas pcas_mid vdd sky130_fd_pr__pfet_01v8 w=12.8 l=0.5 nf=1 ad=3.712 as=3.712 pd=26.18 ps=26.18 ; current density of the pmos cascode
-xpcas_ceiling pcas_mid bias_pcas vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; triode ceiling, keeps the pmos sources 0.3 V below vdd
+xpcas_ceiling pcas_mid bias_pcas vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; triode ceiling, keeps the pmos sources 0.16 to 0.25 V below vdd
 
 * wire estimates
 cwire1 tail vss 5f
