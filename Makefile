@@ -9,7 +9,9 @@ RTL := rtl/dwa.sv
 
 .PHONY: all setup logic reset sim track overload crossings test check clean
 
-all: build/rtl/dwa_cosim.vvp
+all: build/rtl/dwa_cosim.vvp build/gds/int1_caps.gds
+
+include layout/layout.mk
 
 # Python packages of the measurements and tests
 setup:

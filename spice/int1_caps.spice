@@ -98,23 +98,4 @@ xcin25 sumn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcin26 sumn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcin27 sumn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* wire estimates, bottom plates about 3 fF a unit to substrate
-cw_topp topp vss 10f
-cw_csbp csbp vss 21f
-cw_dbp0 dbp0 vss 3f
-cw_dbp1 dbp1 vss 3f
-cw_dbp2 dbp2 vss 3f
-cw_dbp3 dbp3 vss 3f
-cw_dbp4 dbp4 vss 3f
-cw_dbp5 dbp5 vss 3f
-cw_dbp6 dbp6 vss 3f
-cw_topn topn vss 10f
-cw_csbn csbn vss 21f
-cw_dbn0 dbn0 vss 3f
-cw_dbn1 dbn1 vss 3f
-cw_dbn2 dbn2 vss 3f
-cw_dbn3 dbn3 vss 3f
-cw_dbn4 dbn4 vss 3f
-cw_dbn5 dbn5 vss 3f
-cw_dbn6 dbn6 vss 3f
 .ends int1_caps

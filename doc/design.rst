@@ -1,0 +1,96 @@
+Design notes
+============
+
+These notes give the sizing arguments that are too long for a comment beside a device. The
+loop, its gains and the common modes are described in the README.
+
+Loop scaling
+------------
+
+The loop runs with a1 = 0.25, a2 = 2 and c = 0.5, and the quantizer's thresholds sit at half the
+DAC's levels (k = 2), so NTF = (1 - z^-1)^2. An ideal loop with these gains keeps v1 below
+0.54 V and v2 below 0.84 V differential up to -0.5 dBFS. The largest steps in normal operation
+are 0.15 V on v1 and 0.42 V on v2.
+
+The first integrator's leak moves the DC mean by about 2 v1/A, which is 0.05% of full scale at
+60 dB, so the gain row leaves the tracking limit most of its room.
+
+OTAs
+----
+
+Both OTAs are folded cascodes with pfet_01v8_lvt input pairs, whose inputs sit at vrefn
+(0.4 V) because the top plates are reset there. At ss_cold (1.71 V, -40 C) an LVT pair at vcm
+would need more than the 0.81 V left above it.
+
+OTA1 is sized per side at ss_hot with the capacitors high: a time constant of 15 ns in phi2
+with a feedback factor of 0.64 and about 3.4 pF of load, and 20 V/us of slew. Its gain over the
+output swing matters as much as its gain at rest. The leak x/A(v1) is not linear in v1 when A
+falls with the swing, and it gives third-order distortion near -72 dB at 54 dB (v1 = 0.4 V) even
+though the gain row passes. We hold the change of 1/A over v1 = 0, +-0.27 and +-0.54 V to
+1.2e-4.
+
+OTA2's leak matters about ten times less. OTA1's change of 1/A reaches the input as
+(1 + 14/28) v1/a1, about 3.2 times itself. OTA2's is divided by a2 and by the first
+integrator's gain, which is at least 5.1 at 20 kHz, so it reaches the input as about
+4 x 0.84/(2 x 5.1) = 0.33 times itself. We hold OTA2's change of 1/A over v2 = 0, +-0.42 and
++-0.84 V to 1.0e-3.
+
+OTA2 keeps its pmos sources 0.16 to 0.25 V below vdd. At +-0.84 V at ss_hot the pmos cascode
+has 56 mV left above saturation and the nmos cascode 95 mV, so the gain falls by the same
+amount on both signs. A higher ceiling (w = 6 instead of 4) gave the pmos cascode 37 mV more
+but took 40 mV from the pmos sources, which then ran 60 mV above saturation at ss_cold, and
+the gain at +-0.84 V did not improve. More swing needs current sources with a lower saturation
+voltage, not a higher ceiling. Beyond 1 V differential the output cascodes enter triode and
+the gain collapses (27 dB at 1.26 V at ss_hot), which only an overload reaches.
+
+Common-mode feedback
+--------------------
+
+Each OTA has a switched-capacitor CMFB with 150 fF sense and refresh capacitors. Four fifths of
+each folding sink sit on vbcm and one fifth, the trim devices, on the CMFB node, so the node
+carries about 0.3 pF of gate against 0.3 pF of sense capacitors. With whole sinks there, 4 pF of
+gate cut the sensing 40 times and switch charge moved the output common mode by a tenth of a
+volt. The replica copies one finger of each device it stands for, and each trim is written as
+single fingers, because the kit's width binning puts a multi-finger device's current per finger
+7% away from a single finger's.
+
+Switches
+--------
+
+Every switch in the first integrator's phi2 path stays at or below 1 kohm at ss_cold over its
+range. At mid-rail an nfet is nearly off from body effect at ss_cold, so the transmission gates
+use LVT devices with a 24 um pfet and an 8 um nfet (0.77 kohm at most). The DAC unit's
+reference pfet is 16 um because 1.4 V at its source leaves about 0.3 V of overdrive at ss_cold.
+
+DAC gating
+----------
+
+Unit i of the first integrator and unit i of the second, on the same side, switch on the same
+select and phase. One dac_gate cell a select and side makes both gates (a NAND of select and
+phi2 for the vrefp pfet, a NOR of select and phi2b for the vrefn nfet) and drives the reference
+switches of both arrays, a 16 um pfet or a 4 um nfet in each plus about 20 fF of wire. That is
+two to three times the load of a one-unit gate, so its devices are three times as wide (NAND
+3/3 um, NOR 6/1.5 um) and the phi2 inverter in dac_drive is 24/12 um. The gates then switch
+131 ps (vrefp) and 144 ps (vrefn) after phi2 at tt. The negative side takes the first select
+inverter's output, so no select inverse is repeated. Selects settle about 7 ns before phi2
+rises, and only phi2 and phi2b set the switching edges. Sharing the gating took 138 MOSFETs out
+of the modulator.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
+at the modulator input is an estimate from .noise of OTA1 in its phi2 configuration. With S the
+least input-referred density of OTA1 from 100 kHz to 100 MHz and tau = 1/(2 pi fc) from the
+phi2 loop's crossover fc, the thermal part in the 20 kHz band is
+
+   v_thermal = 2 sqrt(S / (4 tau) / 64)
+
+because OTA1's thermal noise out to its closed-loop noise bandwidth 1/(4 tau) is sampled and
+folds into 0 to fs/2, of which the band holds 1/64, and (Cs1 + DAC1)/Cs1 = 2 refers it to the
+input. The flicker part is
+
+   v_flicker = 2 sqrt( integral from 1 Hz to 20 kHz of (S(f) - S) df ).
+
+The folding sinks carry about 57% of OTA1's output noise power at 5 MHz and the input pair
+about 14%. Switch and poly noise is small, and the bias resistor's noise is common mode.

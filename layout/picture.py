@@ -1,0 +1,31 @@
+"""Picture of a drawn GDS for the docs, with the PDK's KLayout layer colours."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+WIDTH = 900
+HEIGHT = 1000
+
+
+def main(gds, png):
+    properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(gds, True)
+    view.load_layer_props(properties)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, WIDTH, HEIGHT)
+    size = os.path.getsize(png)
+    if size > 200_000:
+        sys.exit(f"{png}: {size} bytes, above 200 kB")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: picture.py LAYOUT.gds PICTURE.png")
+    main(sys.argv[1], sys.argv[2])
