@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reading and arithmetic, and fixed where
-a failing case was shown. A second reading of the plan and the specification later added one
-case. Each case below has its severity, the fix that went in (or the reason for none), the
+The architecture was reviewed once before any design work, by reading and arithmetic, and fixed where
+a failing case was shown. A second reading of the architecture and the specification later added one
+case, and a reading of the first landed netlists beside track waveforms added cases 10 to 17. Each case below has its severity, the fix that went in (or the reason for none), the
 test or run that covers it, and where that stands. Figures are from the schematic, in the whole
 sign-off run named in the README's results.
 
@@ -113,3 +113,85 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
        (at most 1.2e-4).
      - Held on the transistors. gain_change is at most 8.9e-5 (ss_hot). The model's part is
        pending until the model exists.
+   * - 10
+     - integrator2_frame instantiated ota2 with ibias as a local net, and integrator2 added
+       the real one, so an unbiased OTA2 copy loaded v2, the summing nodes, the CMFB node and
+       vbcm in the modulator and in ota2_loop. A drawn integrator2 could not match it.
+     - blocks
+     - The copy is gone, as integrator1 has it.
+     - ota2_loop and settle at every corner, track.
+     - Held. OTA2's margins at tt went from 82 to 76 deg (differential) and from 85 to
+       74 deg (common mode), with 75 and 72 deg at the worst corners.
+   * - 11
+     - The comparator's four input devices shared one tail, so away from the middle threshold
+       it compared one side of v2 with one tap, and each threshold moved by about twice v2's
+       common-mode error. At tt thresholds 1 to 3 and 5 to 7 moved 0.12 to 0.16 LSB for
+       +10 mV and 0.24 to 0.27 LSB for -20 mV of input common mode, while v2's common mode is
+       -68 to +36 mV off vcm during the decisions in track runs. The row, driven at exactly
+       0.9 V through resistors, could not see it.
+     - blocks
+     - Each comparator takes its tap pair on two capacitors in phi2 and v2 on the same
+       capacitors at the start of phi1, so a StrongARM latch sees (v2p - v2n) less the tap
+       difference at a common mode that it sets itself. The thresholds bench drives the
+       quantizer from OTA2, its CMFB and Ci2 holding v2 as in phi1, with all four phases.
+     - thresholds at every corner (rows threshold1_nominal to threshold7_nominal and
+       threshold_common_mode, at most 0.05 LSB for 50 mV), and the 30-sample run.
+     - Held. Nominal errors are within 0.018 LSB at every corner and the shift for 50 mV is
+       0.023 LSB at most (ss_cold). MISMATCH_FIGURES
+   * - 12
+     - OTA2's ceiling keeps its pmos sources below vdd, and v2 reached 1.26 V differential at
+       ss_cold with +75% of full scale. No bench measured OTA2's gain over its swing.
+     - costs margin
+     - ota2_loop holds v2 at 0, +-0.42 and +-0.84 V and prints the largest change of 1/A. A
+       higher ceiling was tried and took headroom from the pmos sources, so it stays.
+     - ota2_loop at every corner (row ota2_gain_change, at most 1.0e-3), and track prints
+       v2's largest excursion (v2_peak_v).
+     - Held. gain_change is at most 5.8e-4 (ss_hot), where the gain at +-0.84 V is 60.4 dB.
+       V2_FIGURES
+   * - 13
+     - ota1_loop's noise figure was referred to the OTA input. At the modulator input it is
+       doubled by (Cs1 + DAC1)/Cs1, and OTA1's thermal noise is aliased from its closed-loop
+       bandwidth into the band.
+     - costs margin (model optimistic)
+     - ota1_loop prints the in-band noise at the modulator input, thermal and flicker apart,
+       as a .noise estimate with its formula in the deck.
+     - ota1_loop at every corner.
+     - Found over budget. Thermal 20.6 to 26.9 uV and flicker 21.9 to 25.9 uV on the
+       extracted array, against about 15 uV for the thermal budget (91.5 dB below a -2 dBFS
+       sine). The model will carry these figures, and OTA1 is not redesigned yet.
+   * - 14
+     - With v2 still connected when a StrongARM fires, its channel charge comes through the
+       sampling capacitors from v2 within a nanosecond and moves the outer thresholds outward
+       by 0.3 to 0.9 LSB.
+     - blocks
+     - Each comparator opens its own v2 switches from a delay of phi1 made inside it, a few
+       ns before its latch fires.
+     - thresholds at tt, errors must not fan out with m.
+     - Held. The nominal errors at tt do not grow with m (see case 11).
+   * - 15
+     - Charge sharing with the 14 plates at the start of phi1 moves v2 by up to a fifth of
+       itself, and OTA2 restores it with a time constant near 7 ns.
+     - costs margin
+     - The v2 switches open no earlier than about 25 ns after phi1 rises, and the latch fires
+       after them.
+     - thresholds at ss_hot with OTA2 holding v2 (row comparator_decision prints when the
+       last output is valid).
+     - Held. The last output is valid 29 to 52 ns after phi1 (ss_hot slowest), well before
+       the logic reads it at 184 ns. The first budget's 20 ns decision time assumed a latch
+       that fires at once, and is replaced by this ordering.
+   * - 16
+     - A thresholds bench built on all of integrator2 adds about 250 devices a sample.
+     - costs margin (CI time)
+     - The bench carries OTA2, its CMFB, Ci2 and the bias alone, and tests all seven
+       comparators in one run of seven cycles a bisection step.
+     - CPU time of one sample at tt.
+     - THRESHOLDS_CPU
+   * - 17
+     - The track run took 18 to 22 CPU minutes at tt, with 1020 MOSFETs (427 in the
+       comparators, 336 in the DAC switches and gating) and a third of its time points in
+       the comparators' decision window.
+     - costs margin (CI time)
+     - A comparator of 35 devices, one DAC gate pair shared by both integrators' units of a
+       select and side, and the dead OTA2 copy removed, so the modulator has 665 MOSFETs.
+     - CPU time of each bench at tt.
+     - TRACK_CPU

@@ -59,6 +59,24 @@ Sink flicker noise
 OTA2 bandwidth after the larger CMFB capacitors
    They pulled OTA2's bandwidth at ss_hot to about 31 MHz. Its core current went up 17%.
 
+A second OTA2 inside the frame
+   integrator2_frame instantiated ota2 with ibias as a local net, and integrator2 added the
+   real one, so an unbiased copy loaded v2, the summing nodes, the CMFB node and vbcm. The copy
+   is gone. OTA2's phase margins at tt fell from 82 to 76 deg (differential) and from 85 to
+   74 deg (common mode) with it, both still met.
+
+A higher ceiling for OTA2
+   Widening OTA2's ceiling device from w = 4 to w = 6 raised the pmos cascode's margin by
+   37 mV but took 40 mV from the pmos sources, which then ran 60 mV above saturation at
+   ss_cold. Mid-swing gain fell about 1 dB at ss_hot and ss_cold and the gain at +-0.84 V did
+   not improve, so the ceiling stays at w = 4.
+
+OTA1 noise above its budget
+   Referred to the modulator input, OTA1's thermal noise reads 21 to 27 uV in the band and
+   its flicker noise 22 to 26 uV (.noise estimate), against about 15 uV for the thermal
+   budget of 91.5 dB below a -2 dBFS sine. The folding sinks carry about 57% of the output
+   noise power at 5 MHz. OTA1 is not redesigned yet, and the model will carry these figures.
+
 Switches
 --------
 
@@ -73,6 +91,11 @@ DAC reset to vcm
 
 Diffusion areas of the vrefp switch
    The four-finger pfet had the drain area of one strip. Corrected.
+
+Shared DAC gates slower at twice the size
+   With both integrators' reference switches and 20 fF of wire on each gate, gating devices
+   twice those of a one-unit gate switched 225 and 240 ps after phi2, against 152 and 163 ps
+   before. Three times the devices and a 24/12 um phi2 inverter give 131 and 144 ps.
 
 Quantizer
 ---------
@@ -121,6 +144,45 @@ Bench results lost between runs
    Each tran opens a new plot, so a measure taken before it was gone when the decision time was
    computed, and decision_ns printed 6e9. Results are copied into vectors of the constant plot.
 
+Layout
+------
+
+Tracks over the other side's top plates
+   The first array ran both top-plate tracks on m5 over every column, so each plate had the
+   other side's track above it. That gave 146 fF between topp and topn and 292 fF between sump
+   and sumn, and the settling at tt went from 72 to 91 ns. The tracks now run in the gaps
+   between columns, for 50 and 87 fF and 84 ns.
+
+Strap slips that the bench cannot see
+   A DAC unit's charge depends only on its capacitance to the top-plate nets, and the m2
+   straps sit under the m3 bottom plates. A strap moved half a row on the same layers read
+   0.012%, and a 1 um m3 strap along the row gap 0.12%. The planted fault therefore draws the
+   strap on m4 beside the unit's top plate, which reads 0.33 to 0.42%.
+
+Notch in the first fault patch
+   The displaced strap's m3 tab left a notch under 0.3 um at the plate's corner (m3.1). The
+   tab now overlaps the corner.
+
+MIM units larger after extraction
+   Magic's extraction adds about 11.6 fF a unit between the top plate's m4 and the bottom
+   plate's m3, because its m4-over-m3 overlap capacitance does not take the MIM layer as a
+   shield. Every unit comes out 4.6% larger than in the schematic (261.6 fC against 250.0 fC a
+   DAC unit at tt). Ratios and matching are unaffected, but the load is pessimistic, and the
+   settling at ss_cold reads 117.5 ns extracted against 104 ns on the schematic.
+
+Magic exits 0 after an error
+   A bad command prints a message and the script goes on, and a Tcl error stops the script
+   with exit status 0. The script catches its own errors, and the make rule deletes the old
+   GDS and checks that a new one was written.
+
+Generator's bounding box
+   The cap_mim_m3_1 cell's fixed bounding box stops at the capacitor's edge and leaves out the
+   contact column, so units are placed by their origin, not by their box.
+
+Schematic-only cells in the array's configuration
+   Listing dac_switch and nswitch as cells without a layout kept dac_unit_match open with
+   "has no layout yet". They come in as plain includes of that configuration.
+
 Simulation time
 ---------------
 
@@ -130,7 +192,7 @@ A third of the modulator in DAC gating
    the low-side gate as a NOR of select and phi2b, 12 devices a unit.
 
 Track run over its CPU budget
-   The whole-modulator track run takes 18 to 25 CPU minutes at tt against the plan's 5, and it
+   The whole-modulator track run takes 18 to 25 CPU minutes at tt against the budget of 5, and it
    stays in the pending list. Three attempts are recorded. Sharing the DAC gating (above) cut a
    third of the devices. Letting the transient step up to 10 ns instead of 0.2 ns cut the time
    points of the quiet parts of each cycle, about a third of the time in a 2 us run. Solver
@@ -142,6 +204,10 @@ Track run over its CPU budget
 
 Bench pitfalls
 --------------
+
+Noise spectrum in the other plot
+   ngspice writes the noise spectrum and the totals to two plots and leaves the totals
+   current, so ota1_loop reads the spectrum after setplot previous.
 
 Charge summed in .meas
    The DAC unit bench first read 0.01 to 0.02% of spread between identical units, because

@@ -1,142 +1,98 @@
-* Double-tail comparator with a reference pair and NAND SR latch
+* Comparator: switched-capacitor reference subtraction before a StrongARM latch
 
-.subckt comparator vdd vss inp inn refp refn clk out
+.subckt comparator vdd vss inp inn refp refn vrefn phi1 phi1b phi2 phi2b out
 
-* input and reference pairs
-* LVT so the 0.69 V taps still conduct at ss_cold, 10 um2 each for 1.7 mV sigma
-xm1 dl inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm3 dl refn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm2 dr inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm4 dr refp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* bottom plates, taps in phi2, v2 at the start of phi1
+* The tap switches open before the gates are let go, so each plate keeps the charge that its
+* tap switch leaves. The v2 switch, which is alike, leaves about the same charge when it opens,
+* and the two cancel.
+xtap_pn refp phi2 bottom_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; LVT gate, the taps sit near mid-rail
+xtap_pp refp phi2b bottom_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; shortest LVT pfet
+xtap_nn refn phi2 bottom_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtap_np refn phi2b bottom_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinput_pn inp track bottom_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; a few kohm, settles the plate in well under 1 ns
+xinput_pp inp track_bar bottom_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinput_nn inn track bottom_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinput_np inn track_bar bottom_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* first-stage tail
-* long, to keep the pairs' overdrive and channel charge low
-xm0 tail tail_enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* coupling capacitors
+xcouple_p gate_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; 40 fF, about twice the input gate
+xcouple_n gate_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* The plates float once the v2 switches open. These capacitors hold the signal on them against
+* the pair's gate capacitance, and keep the boost step on the plates inside the rails.
+xhold_p bottom_p vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; 40 fF, keeps about 0.65 of the signal at the gates
+xhold_n bottom_n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
-* first-stage load
-* 45 fF slows the drains to about 0.1 V/ns. Their fall couples into the gates, and v2 can
-* follow that slower edge through its own source resistance.
-xcdl dl vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xcdr dr vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+* gate reset to vrefn while phi1 is low, which keeps the input pair off
+* The gates are lifted into conduction by fire through the boost capacitors, so the pair's
+* common node stays near ground and does not drag the floating gates when the latch fires.
+xboost_p gate_p fire sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74 ; 15 fF, lifts the gates by about 0.65 V
+xboost_n gate_n fire sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+xreset_p gate_p phi1b vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, 180 ns to settle
+xreset_n gate_n phi1b vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* first-stage precharge, minimum size
-* The drains are released about 15 ns after the tail turns on. The pairs' channel charge, which
-* pulls v2 and the taps down, then has time to recover before the first stage integrates.
-* Once the SR latch is set, the tail turns off and the drains are precharged again, so that
-* charge comes back within a few ns instead of at the end of phi1. The ladder's taps recover
-* too slowly (over 100 ns) to forget it by the next decision otherwise.
-xm5 dl armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm6 dr armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* StrongARM latch
+xpair_p node_p gate_p common vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 um2, 3.4 mV sigma between the two
+xpair_n node_n gate_n common vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail common fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, so the drains fall slowly enough for the cross pair to follow
+xcross_np latch_p latch_n node_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcross_nn latch_n latch_p node_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcross_pp latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcross_pn latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprecharge_lp latch_p fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprecharge_ln latch_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprecharge_np node_p fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprecharge_nn node_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* latch
-* l = 0.3 for matching, since the first stage's gain divides its offset, and twice the input
-* pmos, so the losing side is held below the set and reset thresholds
-xm7 ol or vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xm8 or ol vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* latch node load
+* The drains fall fast and pull the opposite latch node through the cross pair's gate, which
+* starts the regeneration the wrong way for inputs of a few tens of mV. 5 fF on each latch node
+* keeps that coupling well under the signal.
+xload_p latch_p vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 ; 5 fF
+xload_n latch_n vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
-* latch inputs
-* LVT pmos turn on while the first stage's drains are still near 1 V at ss_cold, so the latch
-* decides before the pairs reach triode, where their channel charge would jump.
-xm11 ol dl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm12 or dr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* output and its twin
+* The latch holds its decision until fire falls, after phi1. The twin inverter gives both
+* latch nodes the same load.
+xout_p out latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xout_n out latch_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtwin_p twin latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtwin_n twin latch_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* latch reset, minimum size
-xm9 ol armed_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm10 or armed_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* delay after phi1
+xdelay phi1 slow vss sky130_fd_pr__res_high_po w=0.35 l=240 ; about 220 kohm into 240 fF, v2 switches open 30 ns after phi1 at tt
+xdelay_cap slow vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
-* clock inverter
-xm14 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm15 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* v2 switch enable, track = phi1 and not slow
+* Its threshold on the slow ramp sits below that of the fire inverter, so the v2 switches open
+* a few ns before the latch fires.
+xtrack_p1 track_mid phi1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtrack_p2 track slow track_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, for a threshold near 0.75 V
+xtrack_n1 track phi1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrack_n2 track slow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrack_bar_p track_bar track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtrack_bar_n track_bar track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* release delay
-* About 15 ns at tt (70 kOhm of poly into 150 fF), four time constants of the v2 source.
-* The long inverter limits crowbar current on the slow edge.
-xrdelay clkb slow vss sky130_fd_pr__res_high_po w=0.35 l=75
-xcdelay slow vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xm30 release slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm31 release slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm32 release_bar release vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm33 release_bar release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* arming
-* armed = clk and release and not done, tail_enable = clk and not done
-xm34 armed clkb arm1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm35 arm1 release_bar arm2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm36 arm2 done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm37 armed clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm38 armed release_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm39 armed done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm40 armed_bar armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm41 armed_bar armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm42 tail_enable clkb enable1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm43 enable1 done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm44 tail_enable clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm45 tail_enable done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* done flag
-* decided = ol or or, held in a NOR latch that clears while clk is low. The two slow inverters
-* keep the set or reset pulse on for over 1 ns, so the SR latch is set before the reset.
-xm46 decided setb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm47 decided resetb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm48 decided setb decided1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm49 decided1 resetb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm58 decided_bar decided vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm59 decided_bar decided vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm60 decided_late decided_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm61 decided_late decided_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm50 done clkb done1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm51 done1 done_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm52 done clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm53 done done_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm54 done_bar decided_late done2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm55 done2 done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm56 done_bar decided_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm57 done_bar done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* set and reset buffers
-* The SR latch loads ol and or through inverters, so its state leaves no offset behind.
-* Their threshold sits near 1.1 V (weak nmos), above the common level where both outputs rise
-* together before the latch separates them.
-xm16 setb ol vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm17 setb ol vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm18 resetb or vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm19 resetb or vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* NAND SR latch, minimum size
-xm20 q setb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm21 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm22 q setb sq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm23 sq qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm24 qb resetb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm25 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm26 qb resetb sqb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm27 sqb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* output buffer
-xm28 out qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm29 out qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* fire
+* strong pmos and long nmos put the first threshold near 1 V
+xslow_bar_p slow_bar slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslow_bar_n slow_bar slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfire_p fire slow_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xfire_n fire slow_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire estimates
-cwdl dl vss 2f
-cwdr dr vss 2f
-cwtail tail vss 2f
-cwol ol vss 2f
-cwor or vss 2f
-cwclkb clkb vss 1f
-cwsetb setb vss 1f
-cwresetb resetb vss 1f
-cwq q vss 1f
-cwqb qb vss 1f
-cwout out vss 1f
+cwbottom_p bottom_p vss 2f
+cwbottom_n bottom_n vss 2f
+cwgate_p gate_p vss 1f
+cwgate_n gate_n vss 1f
+cwnode_p node_p vss 1f
+cwnode_n node_n vss 1f
+cwlatch_p latch_p vss 1f
+cwlatch_n latch_n vss 1f
+cwcommon common vss 1f
+cwfire fire vss 2f
+cwtrack track vss 2f
+cwtrack_bar track_bar vss 2f
 cwslow slow vss 1f
-cwrelease release vss 1f
-cwrelease_bar release_bar vss 1f
-cwarmed armed vss 2f
-cwarmed_bar armed_bar vss 1f
-cwtail_enable tail_enable vss 1f
-cwdecided decided vss 1f
-cwdone done vss 2f
-cwdone_bar done_bar vss 1f
-cwdecided_bar decided_bar vss 1f
-cwdecided_late decided_late vss 1f
+cwout out vss 1f
 .ends comparator
