@@ -62,6 +62,28 @@ range. At mid-rail an nfet is nearly off from body effect at ss_cold, so the tra
 use LVT devices with a 24 um pfet and an 8 um nfet (0.77 kohm at most). The DAC unit's
 reference pfet is 16 um because 1.4 V at its source leaves about 0.3 V of overdrive at ss_cold.
 
+Quantizer
+---------
+
+Each comparator holds a pair of 40 fF coupling capacitors whose bottom plates sit on its two
+ladder taps while phi2 is high and take v2p and v2n as phi1 starts. The tap switches open at the
+end of phi2, before the gates are let go, so each plate keeps about the charge that the alike v2
+switch leaves later, and the two cancel. The gates are held at vrefn while phi1 is low, which
+keeps the input pair off and the latch's common node near ground. A delay inside each
+comparator (220 kohm of res_high_po into 242 fF) ramps after phi1. A NOR with a low threshold on
+that ramp opens the v2 switches about 30 ns after phi1 at tt, and an inverter pair with a
+higher threshold fires the latch about 7 ns later. The fire edge also lifts both gates by about
+0.65 V through 15 fF, which turns the pair on. The latch holds its decision until the fire
+signal falls, about 240 ns after phi1, long after the logic reads it at 184.3 ns.
+
+The input pair is nfet_01v8 of 2 um2 (w = 4, l = 0.5), 3.4 mV between its two devices. The
+coupling, hold and boost capacitors pass about 0.65 of the signal to the gates, so the pair
+refers to about 5 mV at v2. The latch devices (w = 1, l = 0.15), the boost capacitors and the
+CMFB bring the measured sigma to 6 to 9 mV, against our target of 5 mV. The stretch rows would
+need a larger pair and longer cross devices behind larger capacitors, which load v2 further.
+Each side of v2 already sees about 7 x 70 fF in phi1, so the charge-sharing step is about half
+of v2 less the tap, which OTA2 settles with a time constant near 6 ns before the switches open.
+
 DAC gating
 ----------
 

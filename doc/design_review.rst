@@ -1,11 +1,13 @@
 Design review
 =============
 
-The architecture was reviewed once before any design work, by reading and arithmetic, and fixed where
-a failing case was shown. A second reading of the architecture and the specification later added one
-case, and a reading of the first landed netlists beside track waveforms added cases 10 to 17. Each case below has its severity, the fix that went in (or the reason for none), the
-test or run that covers it, and where that stands. Figures are from the schematic, in the whole
-sign-off run named in the README's results.
+The architecture was reviewed once before any design work, by reading and arithmetic, and fixed
+where a failing case was shown. A second reading of the architecture and the specification later
+added one case, and a reading of the first landed netlists beside track waveforms added cases 10
+to 17. Each case below has its severity, the fix that went in (or the reason for none), the test
+or run that covers it, and where that stands. Figures are from the whole sign-off run named in
+the README's results, on the extracted int1_caps and the schematics of the other blocks, unless
+a case names another run.
 
 Severity is *blocks* when the modulator or a row cannot work as planned, *agreement* when a row
 of the model's agreement would fail, and *costs margin* when a budget is optimistic.
@@ -88,8 +90,8 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
      - Five CPU minutes a modulator run, power on 20 codes, thresholds by bisection in one
        run a sample, faults aimed at short block rows, and each bench's CPU time recorded.
      - The CPU time of every bench at tt, and the wall time of the whole CI.
-     - Open. The track run takes far more than five CPU minutes (see the CPU table in the
-       README), and the item stands in the pending list.
+     - Open. The track run takes 8.5 CPU minutes at tt (see case 17 and the CPU table in
+       the README), and the item stands in the pending list.
    * - 8
      - SNDR budget about 2.5 dB optimistic. DAC kT/C left out, OTA1 noise referred with the
        wrong factor, and thresholds at 0.25 LSB cost about 6 dB.
@@ -98,8 +100,8 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
        also report its SNDR with every threshold at its limit.
      - .noise of OTA1 with its phi2 load, and the model at ss_hot with thresholds at the
        limit.
-     - The bench exists and reports. ota1_loop prints noise_uv, 11 to 13 uV in the band
-       (a .noise estimate, mostly flicker). The model is not built yet.
+     - The bench exists and reports. Referred to the modulator input (case 13) the noise is
+       above its budget. The model is not built yet.
    * - 9
      - OTA1's gain falls over its output swing, so the first integrator's leak x/A(v1) is
        not linear and makes third-order distortion near -72 dB while every row passes
@@ -137,7 +139,9 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
      - thresholds at every corner (rows threshold1_nominal to threshold7_nominal and
        threshold_common_mode, at most 0.05 LSB for 50 mV), and the 30-sample run.
      - Held. Nominal errors are within 0.018 LSB at every corner and the shift for 50 mV is
-       0.023 LSB at most (ss_cold). MISMATCH_FIGURES
+       0.023 LSB at most (ss_cold). Over 30 fixed-seed samples at tt (mismatch of the
+       comparators, OTA2, its CMFB and the bias) the thresholds lie within 0.136 to 0.201 LSB
+       at 3 sigma, worst threshold 4, so the 0.15 LSB stretch row holds for threshold 2 only.
    * - 12
      - OTA2's ceiling keeps its pmos sources below vdd, and v2 reached 1.26 V differential at
        ss_cold with +75% of full scale. No bench measured OTA2's gain over its swing.
@@ -147,7 +151,8 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
      - ota2_loop at every corner (row ota2_gain_change, at most 1.0e-3), and track prints
        v2's largest excursion (v2_peak_v).
      - Held. gain_change is at most 5.8e-4 (ss_hot), where the gain at +-0.84 V is 60.4 dB.
-       V2_FIGURES
+       The track run prints v2's largest excursion at every
+       corner (README). At tt with +50% of full scale it is 0.49 V differential.
    * - 13
      - ota1_loop's noise figure was referred to the OTA input. At the modulator input it is
        doubled by (Cs1 + DAC1)/Cs1, and OTA1's thermal noise is aliased from its closed-loop
@@ -185,7 +190,8 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
      - The bench carries OTA2, its CMFB, Ci2 and the bias alone, and tests all seven
        comparators in one run of seven cycles a bisection step.
      - CPU time of one sample at tt.
-     - THRESHOLDS_CPU
+     - Open. One sample takes about 2.6 CPU minutes at tt
+       (79 CPU minutes for 30), against the budget of 1, and it stands in the pending list.
    * - 17
      - The track run took 18 to 22 CPU minutes at tt, with 1020 MOSFETs (427 in the
        comparators, 336 in the DAC switches and gating) and a third of its time points in
@@ -194,4 +200,6 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
      - A comparator of 35 devices, one DAC gate pair shared by both integrators' units of a
        select and side, and the dead OTA2 copy removed, so the modulator has 665 MOSFETs.
      - CPU time of each bench at tt.
-     - TRACK_CPU
+     - Partly held. The track run at tt with +50% takes
+       8.5 CPU minutes (7.5 to 10.1 over the six runs of CI), under our target of 10 at tt
+       and still over the budget of 5, so it stands in the pending list.

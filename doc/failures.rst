@@ -144,6 +144,46 @@ Bench results lost between runs
    Each tran opens a new plot, so a measure taken before it was gone when the decision time was
    computed, and decision_ns printed 6e9. Results are copied into vectors of the constant plot.
 
+Thresholds that followed v2's common mode
+   The double-tail comparator put a signal pair and a reference pair on one tail. Away from the
+   middle threshold one device of each pair was off, so the comparator compared one side of v2
+   with one tap and each threshold moved by about twice v2's common-mode error: 0.24 to
+   0.27 LSB for -20 mV at tt, while the comparators' own kick moved v2's common mode by -68 to
+   +36 mV in the loop. The thresholds bench drove the quantizer at exactly 0.9 V and could not
+   see it. Each comparator now takes its taps and v2 on capacitors in front of a StrongARM
+   latch, and the bench drives it from OTA2 holding v2. The shift for 50 mV is 0.023 LSB at
+   most.
+
+Floating gates dragged by the latch's common node
+   With the comparator's gates reset to vrefp, the pair's common node floated up to 1.0 to
+   1.65 V and fell to ground when the latch fired, pulling both gates down by 0.4 to 0.7 V. The
+   device that turned on first took more of that charge, so decisions were not monotonic (a
+   +36 mV input read low, and errors reached 0.49 LSB at ff_cold). The gates are now reset to
+   vrefn with the pair off and lifted by 15 fF boost capacitors driven from the fire edge.
+
+Plates pulled to ground
+   With 20 fF between the plates alone, the same drop carried the lower plate to about 10 mV,
+   where its off LVT switch leaked, and 50 mV of common mode moved the thresholds 0.117 LSB.
+   Each plate now has 40 fF to vss.
+
+Switch charge that did not cancel
+   The tap switches first opened after the gates were let go, so their charge was lost while
+   the v2 switch's stayed, about 5 mV at m = +-3. The taps are sampled in phi2, and their
+   switches open before the gates are let go.
+
+Latch regenerating the wrong way
+   Fast drain edges coupled into the opposite latch node through the cross nfets' gates, and
+   inputs of tens of millivolts decided wrongly. A 5 fF capacitor on each latch node and a
+   weaker tail mend it.
+
+v2 switches opened too early
+   At 16 ns after phi1 the charge-sharing step was still 16 mV off at m = +-3 (0.11 LSB). The
+   delay now opens them 30.6 ns after phi1 at tt.
+
+One threshold for the v2 switch and the fire edge
+   Both first switched near 0.95 V on the delay's ramp. They switch near 0.75 V and 1 V now,
+   about 7 ns apart.
+
 Layout
 ------
 
@@ -201,6 +241,10 @@ Track run over its CPU budget
    charge accuracy. A run spends about 20 s on subcircuit expansion, then about 370 time points
    a cycle with five Newton iterations each. Most points sit at the clock edges and at the
    comparators' decisions, and the double-tail comparator raised the device count again.
+   A fourth attempt took the modulator from 1020 to 665 MOSFETs (a 35-device comparator, one
+   DAC gate pair shared by both integrators, the dead OTA2 copy removed), and the track run now
+   takes 8.5 CPU minutes at tt. That meets our target of 10 but not the budget of 5, so the item
+   stays in the pending list.
 
 Bench pitfalls
 --------------

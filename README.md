@@ -18,83 +18,174 @@ vinn ──►│ integrator1  ├───►│ integrator2  ├───►�
         │ int1_caps    │    │ int2_caps    │    │ on a ladder  │             │ mod 7     │
         └──────▲───────┘    └──────▲───────┘    └──────────────┘             └─────┬─────┘
                │ DAC1 (7 x 250 fF)  │ DAC2 (7 x 50 fF)                             │ select[6:0]
-               └────────────────────┴──────── dac_switch, 7 units a side ◄──────────┘
+               └────────────────────┴── dac_gate, one pair a select and side ◄─────┘
                 bias: constant-gm reference with start-up, 10 uA to each OTA
 ```
 
-| Block | File | Contents |
-|---|---|---|
-| ota1, ota2 | spice/ota1.spice, spice/ota2.spice | folded cascode, pfet_01v8_lvt input pair, own cascode bias, split folding sinks |
-| cmfb | spice/cmfb.spice | switched-capacitor common-mode feedback, 150 fF |
-| int1_caps, int2_caps | spice/int1_caps.spice, spice/int2_caps.spice | sampling, DAC and integrating MIM capacitors of both sides |
-| dac_switch, tgate, nswitch | spice/dac_switch.spice, spice/tgate.spice, spice/nswitch.spice | DAC bottom-plate switches with their gating, LVT transmission gate, top-plate nfet switch |
-| comparator, ladder | spice/comparator.spice, spice/ladder.spice | comparator with a signal pair and a reference pair and an SR latch, 14-segment res_high_po ladder |
-| bias | spice/bias.spice | constant-gm bias on res_high_po with start-up |
-| integrator1, integrator2, quantizer, modulator | spice/ | the levels above the leaf blocks |
-| dwa | rtl/dwa.sv | ones count, rotated selects, pointer modulo 7, registered code |
-
-The pins of the modulator are vdd, vss, vinp, vinn, vrefp (1.4 V), vrefn (0.4 V), vcm (0.9 V),
-the clock phases phi1, phi1e, phi2 and phi2e, the selects sel[6:0] from the logic and the
-comparator outputs t[6:0] to it. The summing nodes are reset to vrefn and the OTA outputs sit at
-vcm, which leaves the LVT input pairs enough headroom at the slow cold corner.
-
 ## Results
 
-All figures are on the schematic (transistors with estimated wire loads, no layout yet), from
-the whole sign-off run that `.ci/run` made in a fresh clone of commit 0cac3a2, with an empty
-HOME, on 2026-12-23 (07:43 to 08:13 UTC). It ended SIGNOFF OPEN. Where a row is judged at four corners the worst corner is given, and
-signoff/pending lists every row still open.
+Figures are from the whole sign-off run that `.ci/run` made in a fresh clone of commit 19762ef
+with an empty HOME, on 2026-12-23 (17:13 to 17:35 UTC). loris_delta ended SIGNOFF OPEN and
+int1_caps SIGNOFF PASS. The first integrator's capacitors are the extracted layout wherever they
+appear, and every other block is its schematic with estimated wire loads. Where a row is judged
+at four corners the worst corner is given, and signoff/pending lists every item still open.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | OTA1 DC gain in its integrator | at least 60 dB | 69.3 dB | ff_cold | met |
 | OTA2 DC gain in its integrator | at least 60 dB | 67.6 dB | ff_cold | met |
-| OTA1 differential phase margin | at least 60 deg | 73.0 deg | ff_cold | met |
-| OTA2 differential phase margin | at least 60 deg | 82.0 deg | ss_cold | met |
+| OTA1 differential phase margin | at least 60 deg | 77.1 deg | ff_cold | met |
+| OTA2 differential phase margin | at least 60 deg | 75.1 deg | ff_cold | met |
 | OTA1 common-mode phase margin | at least 45 deg | 86.0 deg | ss_cold | met |
-| OTA2 common-mode phase margin | at least 45 deg | 84.4 deg | ff_cold | met |
-| First integrator settling to 0.1% | at most 150 ns | 104 ns | ss_cold | met |
-| Thresholds 1 to 7, 3 sigma of 30 samples | within 0.25 LSB | 0.193, 0.165, 0.229, 0.106, 0.223, 0.191, 0.189 LSB | tt | met |
-| Thresholds, stretch | within 0.15 LSB | as above | tt | only threshold 4 |
-| DAC unit spread | at most 0.1% | 0.0012% | tt | met |
-| Tracking at -50%, 0 and +50% | within 0.3% FS | 0.012, 0.000, 0.000% FS | tt | met |
-| Tracking at +50% | within 0.3% FS | -0.012% FS | every corner | met |
+| OTA2 common-mode phase margin | at least 45 deg | 72.4 deg | ff_cold | met |
+| First integrator settling to 0.1%, extracted array | at most 150 ns | 117.5 ns | ss_cold | met |
+| Thresholds 1 to 7, 3 sigma of 30 samples | within 0.25 LSB | 0.190, 0.136, 0.152, 0.201, 0.153, 0.183, 0.177 LSB | tt | met |
+| Thresholds, stretch | within 0.15 LSB | as above | tt | threshold 2 only |
+| DAC unit spread, extracted array | at most 0.1% | 0.0071% | ff_cold | met |
+| Tracking at -50%, 0 and +50% | within 0.3% FS | 0.012, -0.012, -0.024% FS | tt | met |
+| Tracking at +50% | within 0.3% FS | -0.024% FS | tt and ff_cold | met |
 | Bias start-up, 0.1 and 100 us ramps | at most 5 us | 0.173 us | ss_hot, 0.1 us | met |
 | Logic bench failures, checks | 0, at least 10,000 | 0 of 28,922 | RTL | met |
 | Unknown outputs after reset | 0 | 0 | RTL | met |
-| Power, total | at most 1.3 mW | 0.70 mW analog, logic not yet known | tt | open |
+| Power, total | at most 1.3 mW | 0.69 mW analog, logic not yet known | tt | open |
 | Model SNDR, agreement, flow | | not built yet | | open |
-| OTA1 1/A change over v1 (own row) | at most 1.2e-4 | 8.9e-5 | ss_hot | met |
-| Switches in the phi2 path (own rows) | at most 1 kohm | 773 ohm | ss_cold | met |
-| Input switch spread over 0.4 to 1.4 V (own row) | at most 1.5 kohm | 654 ohm | ss_cold | met |
+| int1_caps DRC, LVS, extraction | zero errors, match | clean, 84 units matched, 2.23 pF of wiring | | met |
+| Planted faults | each caught | bias_startup_open, pointer_wraps_at_8, displaced_dac_strap | | met |
+
+Rows of our own, in the same run:
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| OTA1 1/A change over v1 | at most 1.2e-4 | 8.9e-5 | ss_hot |
+| OTA2 1/A change over v2 | at most 1.0e-3 | 5.8e-4 | ss_hot |
+| Thresholds without mismatch | within 0.25 LSB | 0.018 LSB | ss_hot |
+| Threshold shift for 50 mV of v2 common mode | at most 0.05 LSB | 0.023 LSB | ss_cold |
+| phi1 to the last valid comparator output | at most 100 ns | 51.7 ns | ss_hot |
+| Switches in the phi2 path, worst | at most 1 kohm | 773 ohm | ss_cold |
+| Input switch spread over 0.4 to 1.4 V | at most 1.5 kohm | 654 ohm | ss_cold |
 
 The references measured at the pins read 999.75 to 999.79 mV in the track runs, so the ladder's
 current costs less than 0.03% of full scale. One step of the weighted mean is 0.012% FS, so the
-tracking errors above are zero or one step. The analog power splits into 0.688 mW from vdd and
-0.011 mW from the references. ota1_loop also prints an input-referred noise estimate from .noise
-of 11 to 13 uV in the band (ngspice's devices are silent in a transient, so this is an estimate).
+tracking errors are one or two steps. v2's largest excursion in the +50% track runs is 0.59 V
+differential (ss_cold), with v2p at most 1.18 V and v2n at least 0.56 V. The DAC unit spread of
+the extracted array holds its routing differences and the simulator's numerical spread together.
+Magic's extraction makes every MIM unit about 4.6% larger than its schematic (doc/failures.rst),
+which slows the settling but leaves the ratios alone.
 
-### CPU time
+ota1_loop also prints OTA1's noise referred to the modulator input, a .noise estimate because
+ngspice's devices are silent in a transient: 20.6 to 26.9 uV thermal and 21.9 to 25.9 uV flicker
+in the band over the corners, above the thermal budget of about 15 uV (pending). The overload run
+(`make overload`, at tt on the tree that became commit 19762ef) held 1.1 of full scale for 100
+codes, reached 1.65 V on v1 and 1.75 V on v2 differential, and 30 codes after the step to +25%
+its weighted mean was off by -0.024% FS. doc/crossings.rst lists the crossing runs, where the
+OTAs' gain over their swing is the one miss (pending).
 
-CPU time of one run of each bench at tt. The block benches are the user time of
-`signoff sim ... --corner tt` on commit a1d5902, and the thresholds, track and power figures
-are the run times in the CI run above, where eight simulations shared the machine. That whole
-run took 30 minutes on 8 cores and 189 CPU minutes.
+## Blocks
 
-| Bench | CPU time at tt | Plan's budget |
+| Block | File | Contents |
 |---|---|---|
-| ota1_loop | 12 s | 1 min |
-| ota2_loop | 40 s | 1 min |
-| settle | 16 s | 1 min |
-| thresholds, one sample | 2.4 min | 1 min |
-| dac_units | 11 s | 0.5 min |
-| switches | 1.3 s | |
-| startup, 0.1 and 100 us ramps | 1.3 s, 2.2 s | 0.5 min |
-| track, whole modulator | 18.6 min (+50%), 17.9 to 20.0 min over the six runs | 5 min |
-| power, whole modulator, 30 cycles | 7.2 min | 1.5 min |
+| ota1, ota2 | spice/ota1.spice, spice/ota2.spice | folded cascode, pfet_01v8_lvt input pair, own cascode bias, split folding sinks |
+| cmfb | spice/cmfb.spice | switched-capacitor common-mode feedback, 150 fF |
+| int1_caps | spice/int1_caps.spice, layout/int1_caps.tcl | sampling, DAC and integrating MIM units of both sides, drawn common-centroid with a ring of dummies |
+| int2_caps | spice/int2_caps.spice | the second integrator's capacitors (schematic) |
+| dac_gate, dac_switch | spice/dac_gate.spice, spice/dac_switch.spice | gating of one select and side, shared by both integrators, and one unit's reference and vcm switches |
+| tgate, nswitch | spice/tgate.spice, spice/nswitch.spice | LVT transmission gate, top-plate nfet switch |
+| comparator, ladder | spice/comparator.spice, spice/ladder.spice | taps and v2 on capacitors before a StrongARM latch, 14-segment res_high_po ladder |
+| bias | spice/bias.spice | constant-gm bias on res_high_po with start-up |
+| integrator1, integrator2, quantizer, modulator | spice/ | the levels above the leaf blocks (dac_drive, the select buffers and gating, sits in modulator.spice) |
+| dwa | rtl/dwa.sv | ones count, rotated selects, pointer modulo 7, registered code |
+
+The summing nodes are reset to vrefn and the OTA outputs sit at vcm, which leaves the LVT input
+pairs enough headroom at the slow cold corner. Each comparator samples its two ladder taps on a
+pair of 40 fF capacitors during phi2 and switches v2 onto the same capacitors as phi1 starts, so
+its StrongARM latch sees (v2p - v2n) less the tap difference at a common mode of its own. A delay
+made inside each comparator opens its v2 switches a few ns before its latch fires, so neither
+charge sharing nor the latch's kick reaches the comparators still deciding. doc/design.rst gives
+the sizing arguments block by block.
+
+## Pins
+
+The modulator's pins, as the benches drive them:
+
+| Pin | Type | Direction | Range or value |
+|---|---|---|---|
+| vdd, vss | supply | in | 1.71 to 1.89 V, 0 V |
+| vinp, vinn | analog | in | vcm ± vin/2, full scale ±1.0 V differential |
+| vrefp, vrefn | reference | in | 1.4 V and 0.4 V |
+| vcm | reference | in | 0.9 V |
+| phi1, phi1e, phi2, phi2e | clock | in | 0 to vdd, see the clock phases |
+| sel0 to sel6 | digital | in | DAC unit selects from the logic, held through phi2 |
+| t0 to t6 | digital | out | comparator decisions, thermometer code, valid when phi1e falls |
+
+The bench drives each pin through a source impedance: 1 ohm on vdd, 10 ohm with 1 nF at the pin on
+vrefp, vrefn and vcm, 500 ohm on each input, and 50 ohm with 1 ns edges (10 to 90%) on the clocks.
+benches/sources.spi holds these sources for every deck.
+
+## Clock phases
+
+The clock period is 390.625 ns (2.56 MHz). Times are from the rising edge of the master clock,
+which the IP does not use.
+
+| Phase | Rises | Falls | Use |
+|---|---|---|---|
+| phi1 | 0 | 187.3 ns | input and v1 sampling, quantizer decision |
+| phi1e | 0 | 184.3 ns | top plates to vrefn, logic clock on its falling edge |
+| phi2 | 195.3 ns | 382.6 ns | integration, DAC drive, ladder taps sampled |
+| phi2e | 195.3 ns | 379.6 ns | top plates to the summing nodes |
+
+## Corners
+
+| Corner | Process | vdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_hot | ss | 1.71 V | 85 C | high |
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ff_cold | ff | 1.89 V | -40 C | low |
+| cross_slow_cold (outside CI) | ss | 1.71 V | -40 C | low |
+| cross_fast_hot (outside CI) | ff | 1.71 V | 85 C | low |
+| cross_fast_passives_high (outside CI) | ff | 1.89 V | -40 C | high |
+
+## Benches
+
+| Bench | Block | Figures | Corners |
+|---|---|---|---|
+| ota1_loop | ota1, cmfb in integrator1 | gain_db, pm_deg, cm_pm_deg, gain_change, noise_thermal_uv, noise_flicker_uv | four |
+| ota2_loop | ota2, cmfb in integrator2 | gain_db, pm_deg, cm_pm_deg, gain_change, gain_plus_db, gain_minus_db | four |
+| settle | integrator1 with its switches and gating | settle_ns | four |
+| switches | tgate, nswitch, dac_gate with dac_switch | on-resistance over 0.3 to 1.5 V | four |
+| thresholds | quantizer driven by OTA2, its CMFB and Ci2 | error1_lsb to error7_lsb, cm_shift_lsb, decision_ns | four, and 30 samples at tt |
+| dac_units | int1_caps, extracted | spread_pct | four |
+| startup | bias, 0.1 and 100 us supply ramps | settle_us | four |
+| track | whole modulator, 16 + 96 codes | error_pct, vref_pins_mv, v2_peak_v | tt at -50%, 0 and +50%, four at +50% |
+| power | whole modulator, 20 cycles after 10 | analog_mw | tt |
+| logic, reset | rtl/dwa.sv in Icarus | failures, checks, unknown_outputs | none |
+| overload (outside CI) | whole modulator, 100 codes at 1.1 of full scale, then +25% | error_pct 30 codes later | tt |
+
+signoff/int1_caps.toml judges the drawn array alone (DRC, LVS, extraction and dac_unit_match),
+and the planted fault displaced_dac_strap must fail it. In signoff/loris_delta.toml the array
+has its layout key, so every bench that instantiates it simulates the extracted netlist.
+
+## CPU time
+
+The time of one ngspice run of each bench at tt, on one thread, from the CI run above, where
+eight simulations shared the machine. That whole run took 22 minutes on 8 cores and 151 CPU
+minutes.
+
+| Bench | CPU time at tt | Budget |
+|---|---|---|
+| ota1_loop | 17 s | 1 min |
+| ota2_loop | 34 s | 1 min |
+| settle | 18 s | 1 min |
+| thresholds, one sample | 2.6 min | 1 min |
+| dac_units | 9 s | 0.5 min |
+| switches | 1 s | |
+| startup, 0.1 and 100 us ramps | 0.5 s, 2 s | 0.5 min |
+| track, whole modulator | 8.5 min (+50%), 7.5 to 10.1 min over the six runs | 5 min |
+| power, whole modulator, 30 cycles | 3.1 min | 1.5 min |
+| overload (outside CI), 226 codes | 14 min | |
 | logic, reset | 0.3 s, 0.01 s | |
 
-The track and power runs miss their budgets by four to six times and stand in the pending list.
+The track, power and thresholds runs miss their budgets and stand in the pending list.
 
 ## Running it
 
@@ -109,28 +200,34 @@ make setup check
 ```
 
 The project needs these tools on the PATH: ngspice 45 with d_cosim, Icarus Verilog 13 (iverilog
-and vvp), GNU make, patch, Python 3 with numpy, scipy and pytest (installed by `make setup`), the
-SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off command. `signoff run` prints a verdict on
-its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed stands in signoff/pending, the list of figures not yet met and parts not yet built, which
-`make check` prints at its end.
+and vvp), Magic, netgen and KLayout (for the drawn array), GNU make, patch, Python 3 with numpy,
+scipy and pytest (installed by `make setup`), the SKY130 PDK under $PDK_ROOT, and `signoff`, the
+sign-off command. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list
+of figures not yet met and parts not yet built, which `make check` prints at its end.
 
 | Make target | What it does |
 |---|---|
-| `make` | builds the logic that d_cosim loads (build/rtl/dwa_cosim.vvp) |
+| `make` | builds the logic that d_cosim loads and the drawn array's GDS (build/gds/int1_caps.gds) |
+| `make sim BENCH=settle CORNER=ss_cold` | one bench at one corner |
 | `make track` | whole modulator at tt, +50% of full scale |
 | `make logic`, `make reset` | self-checking logic bench and the Icarus reset test |
 | `make test` | tests of the averager |
 | `make check` | `make` and `make test`, then `signoff run` on each configuration in signoff/ |
+| `make crossings` | each block's shortest bench at the three crossings, written to doc/crossings.rst |
+| `make overload` | the overload run at tt |
+| `make layout-picture` | doc/layout.png from the generated GDS |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block |
+| layout/ | the Magic script that draws int1_caps, its make rules and the picture script |
 | rtl/ | the averaging pointer and its d_cosim wrapper |
-| benches/ | ngspice decks, the logic benches and the modulator's fixture |
+| benches/ | ngspice decks, the logic benches, the modulator's fixture and the shared sources |
 | loris/ | the averager that reads the track run's raw file |
 | tests/ | tests of the averager (cases/ holds the generator of their synthetic track runs, which the tests run into a temporary folder) and the planted faults (faults/) |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
-| doc/ | the design review and the design failures met |
+| signoff/ | the sign-off configurations, their locked limits and the pending list |
+| sweeps/ | the configuration and script of the runs outside CI (crossings, overload) |
+| doc/ | design notes, design review, design failures, crossings and the layout picture |
