@@ -9,16 +9,23 @@ RTL := rtl/dwa.sv
 
 .PHONY: all setup logic reset sim track overload crossings test check clean
 
-all: build/rtl/dwa_cosim.vvp build/gds/int1_caps.gds
+all: build/rtl/dwa_cosim.vvp build/model/loris_delta.vvp build/gds/int1_caps.gds \
+    build/flow/reports/sky130hd/dwa/base/6_power_typical.rpt
 
 include layout/layout.mk
+include flow/flow.mk
 
 # Python packages of the measurements and tests
 setup:
-	$(PYTHON) -m pip install -q numpy scipy pytest
+	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
 
 # what d_cosim loads in the transistor benches
 build/rtl/dwa_cosim.vvp: rtl/dwa_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+# real-number model, run by the model and agree benches
+build/model/loris_delta.vvp: model/loris_delta_bench.sv model/loris_delta_rnm.sv model/loris_integrator.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 

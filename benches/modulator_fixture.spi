@@ -22,10 +22,11 @@ rreset reset_src reset_n 50
 xdut vdd 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 t0 t1 t2 t3 t4 t5 t6 modulator
 
 * averaging logic, the RTL in Icarus
-* Bridge delays stand in for the logic's paths until the flow reports them: 2 ns in and out.
+* The input bridge's 2.5 ns stands for the logic's worst clock-to-output path in the flow,
+* 2.45 ns at its slow corner with the 5% derate.
 * Vectors list their most significant bit first.
 abridge_in [phi1e reset_n t0 t1 t2 t3 t4 t5 t6] [d_clk d_reset_n d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6] to_logic
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2.5n fall_delay=2.5n
 adwa [d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_reset_n d_clk] [d_code2 d_code1 d_code0 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] dwa
 .model dwa d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dwa_cosim.vvp"]
 abridge_out [d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_code0 d_code1 d_code2] [sel0 sel1 sel2 sel3 sel4 sel5 sel6 code0 code1 code2] from_logic

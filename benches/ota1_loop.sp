@@ -231,6 +231,8 @@ let loop_mag = abs(loop)
 let loop_phase = 180*cph(loop)/pi
 meas ac dm2_fc when loop_mag=1 fall=1
 meas ac dm2_phase find loop_phase when loop_mag=1 fall=1
+let loop_db = db(loop_mag)
+wrdata ota1_loop_gain.txt loop_db loop_phase
 let value = 180 + dm2_phase
 set pm2 = "$&value"
 let value = dm2_fc/1e6
@@ -267,10 +269,11 @@ alter iprobe_n acmag = 0
 echo "phi2: gain $gain2 dB, crossover $fc2 MHz, margin $pm2 deg; common mode: loop gain $cm_gain2 dB, crossover $cm_fc2 MHz, margin $cm_pm2 deg, output $cm_mv2 mV off vcm"
 
 * static gain over the output swing, phi2 held
-* The differential level shift of the hold sets v1, and the inputs stay at vrefn.
+* The differential level shift of the hold sets v1, and the inputs stay at vrefn. Levels from
+* 0.84 V out find the swing for the model, and are kept out of gain_change.
 set inverse0 = "0"
 set gain_change = "0"
-foreach level 0 0.27 -0.27 0.54 -0.54
+foreach level 0 0.27 -0.27 0.54 -0.54 0.84 -0.84 1.05 -1.05 1.26 -1.26 1.4 -1.4
   let shift = $shift_p2 + $level/2
   alter vshift_p dc = $&shift
   let shift = $shift_n2 - $level/2
@@ -286,9 +289,11 @@ foreach level 0 0.27 -0.27 0.54 -0.54
   let gain_level_db = db(gain)
   echo "static gain $&gain_level_db dB at v1 = $v1_level V"
   let inverse = 1/gain
+  let counted = (abs($level) gt 0) & (abs($level) lt 0.6)
   if $level eq 0
     set inverse0 = "$&inverse"
-  else
+  end
+  if counted
     let value = abs(inverse - $inverse0)
     if value gt $gain_change
       set gain_change = "$&value"

@@ -1,4 +1,4 @@
-loris-delta second OTA in its integrator: loop gains and static gain over the swing
+loris-delta second OTA in its integrator: loop gains, static gain over the swing and noise
 
 .include ../spice/integrator2.spice
 .include ../spice/quantizer.spice
@@ -10,6 +10,9 @@ loris-delta second OTA in its integrator: loop gains and static gain over the sw
 .csparam hold2={(cycles-1)*period + 375n}
 .csparam stop={cycles*period}
 .csparam supply={vdd}
+
+* .noise needs the default solver
+.options sparse
 
 * input and DAC in balance
 * Three units high give -1/7 V of DAC level, which half of Cs2's 14 units balance at -1/14 V of
@@ -33,7 +36,8 @@ xload1 ibias1 ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=4 ad=8.12 as=12
 
 * OTA in its integrator
 vmeter vdd vdd_ota 0
-xota vdd_ota 0 sumn sump ota_outp ota_outn cmfb vbcm ibias2 ota2
+xota vdd_ota 0 ota_inp sump ota_outp ota_outn cmfb vbcm ibias2 ota2
+vnoise ota_inp sumn dc 0 ac 0
 xframe vdd 0 v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e
 + gate_high_p0 gate_low_p0 gate_high_n0 gate_low_n0 gate_high_p1 gate_low_p1 gate_high_n1 gate_low_n1
 + gate_high_p2 gate_low_p2 gate_high_n2 gate_low_n2 gate_high_p3 gate_low_p3 gate_high_n3 gate_low_n3
@@ -68,7 +72,7 @@ iprobe_n 0 outn dc 0 ac 0
 * operating-point hold
 * The summing nodes and the CMFB node see only capacitors and off switches, so .op alone has
 * no answer for them. Gyrators of 1 TH close both loops at dc through level shifts that the
-* control block takes from the clocked transient, and are open in every .ac run.
+* control block takes from the clocked transient, and are open in every .ac and .noise run.
 * Plain inductors that large leave the transient's matrix too ill-conditioned to take a step,
 * so the gyrators are enabled only at dc and drop out 1 ps into the transient.
 venable enable 0 dc 1 pwl(0 1 1p 0)
@@ -130,7 +134,8 @@ let shift = sense2 - cmfb2
 set shift_cm2 = "$&shift"
 
 * phi1 held
-* The clock sources come from the shared include, and their dc values hold a phase for .op and .ac.
+* The clock sources come from the shared include, and their dc values hold a phase for .op,
+* .ac and .noise.
 alter vphi1 dc = $&supply
 alter vphi1e dc = $&supply
 alter vphi2 dc = 0
@@ -273,14 +278,14 @@ alter iprobe_n acmag = 0
 echo "phi2: gain $gain2 dB, crossover $fc2 MHz, margin $pm2 deg; common mode: loop gain $cm_gain2 dB, crossover $cm_fc2 MHz, margin $cm_pm2 deg, output $cm_mv2 mV off vcm"
 
 * static gain over the output swing, phi2 held
-* The differential level shift of the hold sets v2, and the inputs stay at vrefn. The last two
-* levels are the largest v2 seen in a track run (ss_cold, +75% of full scale), printed but kept
-* out of gain_change.
+* The differential level shift of the hold sets v2, and the inputs stay at vrefn. Levels from
+* 1.05 V out, beyond the largest v2 seen in a track run (ss_cold, +75% of full scale), find the
+* swing for the model, and are kept out of gain_change.
 set inverse0 = "0"
 set gain_change = "0"
 set gain_plus = "0"
 set gain_minus = "0"
-foreach level 0 0.42 -0.42 0.84 -0.84 1.26 -1.26
+foreach level 0 0.42 -0.42 0.84 -0.84 1.05 -1.05 1.26 -1.26 1.4 -1.4
   let shift = $shift_p2 + $level/2
   alter vshift_p dc = $&shift
   let shift = $shift_n2 - $level/2
@@ -323,6 +328,30 @@ foreach level 0 0.42 -0.42 0.84 -0.84 1.26 -1.26
   alter vprobe_n acmag = 0
 end
 
+* noise at the second integrator's input, phi2 held
+* As in the first OTA's bench, both figures are .noise estimates. OTA2's input noise reaches
+* v1, the second integrator's input, multiplied by (Cs2 + DAC2)/Cs2 = 1.5, and the loop shapes
+* it by a first-order difference before the band.
+*   noise_thermal = 1.5 sqrt(S/(4 tau)/OSR), tau = 1/(2 pi fc), fc the phi2 loop crossover, OSR 64
+*   noise_flicker = 1.5 sqrt(integral from 1 Hz to 20 kHz of (input density - S))
+alter vshift_p dc = $shift_p2
+alter vshift_n dc = $shift_n2
+alter vnoise acmag = 1
+delete all
+noise v(ota_outp, ota_outn) vnoise dec 10 100k 100meg
+setplot previous
+let value = vecmin(inoise_spectrum)
+set floor = "$&value"
+noise v(ota_outp, ota_outn) vnoise dec 10 1 20k
+set band = "$&inoise_total"
+alter vnoise acmag = 0
+let tau = 1/(2*pi*$fc2*1e6)
+let noise_thermal_uv = 1e6*1.5*sqrt($floor^2/(4*tau)/64)
+let noise_flicker_uv = 1e6*1.5*sqrt($band^2 - $floor^2*(20k - 1))
+let floor_nv = 1e9*$floor
+let band_uv = 1e6*$band
+echo "OTA2 input: white floor $&floor_nv nV/rtHz, 1 Hz to 20 kHz unsampled $&band_uv uV rms, tau $&tau s"
+
 * worse phase
 let gain_db = $gain1
 if $gain2 lt $gain1
@@ -351,6 +380,8 @@ echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_error_mv = $&cm_error_mv"
 echo "tail_headroom_mv = $&tail_headroom_mv"
 echo "gain_change = $gain_change"
+echo "noise_thermal_uv = $&noise_thermal_uv"
+echo "noise_flicker_uv = $&noise_flicker_uv"
 echo "gain_plus_db = $gain_plus"
 echo "gain_minus_db = $gain_minus"
 .endc

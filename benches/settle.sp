@@ -9,6 +9,7 @@ loris-delta first integrator settling after a full-scale DAC step
 .csparam step_end={4*period + 195.3n + long - 5n}
 .csparam stop={4*period + 195.3n + long}
 .csparam half={vdd/2}
+.csparam tperiod={period}
 
 * own sources
 * The deck writes its supply, references and clocks out rather than taking the shared
@@ -152,7 +153,7 @@ let level = v(xint1.vbcm)
 alterparam cmfb_start = $&level
 reset
 
-save v(v1p) v(v1n) v(phi2) v(gate_high_p4) v(gate_low_n4)
+save v(v1p) v(v1n) v(phi2) v(gate_high_p4) v(gate_low_n4) v(vrefp) v(vrefn)
 
 * step, then the last exit from 0.1% of it around the final value
 tran 0.5n $&stop
@@ -167,6 +168,24 @@ let last_exit = vecmax(outside*time)
 let settle_ns = 1e9*(last_exit - $&step_start)
 let step_mv = 1000*step
 
+* kick, slew and closing time constant, for the model
+* The DAC plates switch faster than OTA1 answers, so v1 first jumps through Ci1 the wrong way
+* (by about 1.3 steps), then slews back and settles. The slew is read after the jump's peak.
+let early = (time ge $&step_start) * (time le $&step_start + 5n)
+let away = -(vod - initial)*step/abs(step)
+let kick_ratio = vecmax(away*early)/abs(step)
+let kick_time = vecmax(early*(away ge vecmax(away*early))*time)
+let after_kick = window * (time ge kick_time + 1n)
+let slew_v_per_us = 1e-6*vecmax(abs(deriv(vod))*after_kick)
+let band_coarse = 0.01*abs(step)
+let outside_coarse = window * (abs(vod - final) gt band_coarse)
+let tau_ns = 1e9*(last_exit - vecmax(outside_coarse*time))/ln(10)
+
+* references at the pins over the warm-up
+let vref_diff = v(vrefp) - v(vrefn)
+meas tran vref_pins avg vref_diff from=$&tperiod to=$&step_start
+let vref_pins_mv = 1000*vref_pins
+
 * gate edges of a unit switched at the step
 meas tran phi2_rise when v(phi2)=$&half rise=1 from=$&step_start
 meas tran high_fall when v(gate_high_p4)=$&half fall=1 from=$&step_start
@@ -176,6 +195,10 @@ let low_ps = 1e12*(low_rise - phi2_rise)
 echo "gate delays from phi2: vrefp switch $&high_ps ps, vrefn switch $&low_ps ps"
 echo "step_mv = $&step_mv"
 echo "settle_ns = $&settle_ns"
+echo "kick_ratio = $&kick_ratio"
+echo "tau_ns = $&tau_ns"
+echo "slew_v_per_us = $&slew_v_per_us"
+echo "vref_pins_mv = $&vref_pins_mv"
 .endc
 
 .end

@@ -116,3 +116,46 @@ input. The flicker part is
 
 The folding sinks carry about 57% of OTA1's output noise power at 5 MHz and the input pair
 about 14%. Switch and poly noise is small, and the bias resistor's noise is common mode.
+
+OTA2's noise is found the same way in ota2_loop and referred to v1, the second integrator's
+input, by (Cs2 + DAC2)/Cs2 = 1.5. There the loop shapes it by a first-order difference before
+the band, so it costs little.
+
+Real-number model
+-----------------
+
+Peak SNDR needs a record of 32768 codes at each input level, far beyond a transistor run, so it
+comes from a real-number model in SystemVerilog (model/). The model steps the loop once a clock
+cycle. On the rising edge the seven thresholds judge v2 and both integrators sample, the
+averaging pointer's own RTL (rtl/dwa.sv) registers on the falling edge, and in phi2 each
+integrator takes the charge of its sampling capacitor and its selected DAC units. The charge
+balance at each summing node, with the node at -e(v) for an output v,
+
+   Ci (v' - v) = Cs x - sum(Cd_k d_k) - (Cs + DAC + Ci) e(v') + Ci e(v),
+
+carries the OTA's finite gain, where e(v) is the integral of 1/A from 0 to v and d_k is
++vref or -vref by the unit's select. 1/A comes from the static gain lines of ota1_loop and
+ota2_loop, straight between their levels, and the swing ends where that gain falls to 40 dB.
+The first integrator then slews and settles as settle saw it. At a full-scale DAC step the DAC
+plates switch faster than OTA1 answers, so v1 first jumps through Ci1 the wrong way by about 1.4
+steps, then slews at about 39 V/us (tt) and closes with tau near 10 ns. The model takes the jump,
+the slew rate and tau from the settle run and applies them over the 184.3 ns of phi2e. OTA2's
+settling is not measured and is taken as complete.
+
+The model bench (python3 -m loris.model) runs capacitors, ota1_loop, ota2_loop, settle and
+thresholds on the sign-off's header and netlist of its corner, so the extracted int1_caps and
+the corner's devices set every parameter. The capacitors come from an .ac run of both arrays
+with every port held, each the mean of its two sides. A fixed-seed draw then moves every unit by
+3 sigma times a standard normal value, sigma being the PDK's MIM matching of 4.7e-3 over the
+root of the unit's area in um2 (0.043% for the 250 fF unit), so a capacitor of n units a side
+moves by the mean of its 2n draws. The noise sequences are seeded and sized from the benches
+that carry the noise, which makes them estimates: kT/C of the sampling and DAC capacitors on
+both phases, 4kT (Cs + DAC)/Cs^2 a cycle, OTA1's thermal floor and 1/f noise at the input, and
+OTA2's at v1. The bench also prints, unlocked, the peak with every threshold 0.25 LSB off its
+tap in alternating directions and the peak of the ideal loop, which has exact ratios, infinite
+gain and exact thresholds and no noise.
+
+The agree bench (python3 -m loris.agree) runs the same block benches beside a track run at +50%
+of full scale, then the model without the unit draw and without noise, with vrefp - vrefn as
+the track run read it at the pins. Both streams go through the averager's window (16 settling
+codes, 96 weighted), and error_pct is the magnitude of the difference of the two means.

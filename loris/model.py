@@ -1,0 +1,278 @@
+"""Model bench: the block benches at the sign-off's corner, then the real-number loop over input levels."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from loris import blocks, spectrum
+
+ROOT = blocks.ROOT
+MODEL = ROOT / "build" / "model" / "loris_delta.vvp"
+
+FULL_SCALE = 1.0         # V differential
+CLOCK_HZ = 2.56e6
+OSR = 64
+BAND_HZ = 20e3
+PHI2_WINDOW_NS = 184.3   # phi2e high, the first integrator's settling time
+SWING_GAIN_DB = 40.0     # an OTA's swing ends where its static gain falls to this
+BOLTZMANN = 1.380649e-23
+
+RECORD = 32768
+SIGNAL_BIN = 67          # 5.23 kHz, so the 3rd harmonic lies in the band
+SETTLING = 1024
+SEED = 1
+LEVELS_DBFS = (-60, -40, -20, -12, -8, -6, -4, -3, -2, -1.5, -1, -0.5)
+VARIANT_LEVELS_DBFS = (-6, -4, -3, -2, -1.5, -1, -0.5)
+THRESHOLD_LIMIT_LSB = 0.25
+
+# unit capacitors as drawn, um, and their counts per side
+UNIT_SIDE_UM = {"int1": 11.03, "int2": 4.85}
+UNITS = {"int1": {"cs": 7, "ci": 28}, "int2": {"cs": 14, "ci": 7}}
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# block benches
+
+def block_figures(folder, header, netlist, extra=None):
+    """Runs the block benches of one corner and returns their logs by bench.
+
+    The thresholds bench is the long one, so it runs beside the others. extra names one more
+    bench to start first, beside them all.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    started = {}
+    for bench in ([extra] if extra else []) + ["thresholds"]:
+        started[bench] = blocks.start(bench, folder / bench, header, netlist)
+    logs = {bench: blocks.run(bench, folder / bench, header, netlist)
+            for bench in ("capacitors", "ota1_loop", "ota2_loop", "settle")}
+    for bench, (process, log) in started.items():
+        logs[bench] = blocks.finish(bench, folder / bench, process, log)
+    return logs
+
+
+def swing(table, bench):
+    """Least output level, of either sign, at which the static gain falls to SWING_GAIN_DB."""
+    limits = []
+    for sign in (1, -1):
+        side = sorted((sign * level, gain) for level, gain in table if sign * level >= 0)
+        below = [index for index, (_, gain) in enumerate(side) if gain < SWING_GAIN_DB]
+        if not below or below[0] == 0:
+            raise blocks.BenchError(f"{bench}: the static gain does not fall through {SWING_GAIN_DB} dB")
+        (level_in, gain_in), (level_out, gain_out) = side[below[0] - 1], side[below[0]]
+        limits.append(level_in + (gain_in - SWING_GAIN_DB) * (level_out - level_in) / (gain_in - gain_out))
+    return min(limits)
+
+
+def capacitor_values(log):
+    """Capacitors of both arrays, fF, each the mean of its two sides."""
+    names = [f"{array}_{kind}_{side}_ff" for array in UNITS for kind in ("cs", "ci") for side in "pn"]
+    names += [f"{array}_dac{unit}_{side}_ff" for array in UNITS for unit in range(7) for side in "pn"]
+    found = blocks.figures(log, "capacitors", names)
+    values = {}
+    for array in UNITS:
+        for kind in ("cs", "ci"):
+            values[f"{array}_{kind}"] = 0.5 * (found[f"{array}_{kind}_p_ff"] + found[f"{array}_{kind}_n_ff"])
+        for unit in range(7):
+            values[f"{array}_cd_{unit}"] = 0.5 * (found[f"{array}_dac{unit}_p_ff"] + found[f"{array}_dac{unit}_n_ff"])
+    return values
+
+
+def mim_mismatch(header):
+    """The kit's MIM matching coefficient: sigma of C is this over the root of the area in um2."""
+    for line in Path(header).read_text().splitlines():
+        if line.strip().lower().startswith(".include") and line.rstrip().endswith("models_global.spice"):
+            match = re.search(r"sw_mm_cmim\s*=\s*([-+0-9.eE]+)", Path(line.split()[1]).read_text())
+            if match:
+                return float(match.group(1))
+    raise ModelError(f"{header}: no sw_mm_cmim in the kit's global models")
+
+
+def unit_draw(values, coefficient, seed=SEED):
+    """Capacitors with a fixed-seed draw of every unit's mismatch scaled to 3 sigma.
+
+    Each unit on each side takes 3 sigma times a standard normal draw, and a capacitor of n units
+    a side moves by the mean of its 2n draws.
+    """
+    generator = np.random.default_rng(seed)
+    drawn = dict(values)
+    for array, counts in UNITS.items():
+        sigma = coefficient / UNIT_SIDE_UM[array]
+        for name in [f"{array}_cs", f"{array}_ci"] + [f"{array}_cd_{unit}" for unit in range(7)]:
+            count = counts.get(name.split("_")[1], 1)
+            drawn[name] = values[name] * (1 + 3 * sigma * generator.standard_normal(2 * count).mean())
+    return drawn
+
+
+def corner_parameters(logs, vref, header, draw):
+    """The model's parameters from the block benches' logs."""
+    parameters = capacitor_values(logs["capacitors"])
+    if draw:
+        parameters = unit_draw(parameters, mim_mismatch(header))
+    parameters["vref"] = vref
+
+    errors = blocks.figures(logs["thresholds"], "thresholds", [f"error{index}_lsb" for index in range(1, 8)])
+    for index in range(7):
+        parameters[f"threshold_{index}"] = (index - 3 + errors[f"error{index + 1}_lsb"]) * vref / 7
+
+    for array, bench in (("int1", "ota1_loop"), ("int2", "ota2_loop")):
+        table = blocks.static_gains(logs[bench], bench)
+        parameters[f"{array}_gains"] = [(level, 10 ** (-gain / 20)) for level, gain in table]
+        parameters[f"{array}_swing"] = swing(table, bench)
+
+    settle = blocks.figures(logs["settle"], "settle", ["kick_ratio", "slew_v_per_us", "tau_ns"])
+    parameters.update(int1_kick=settle["kick_ratio"], int1_slew=settle["slew_v_per_us"],
+                      int1_tau=settle["tau_ns"], int1_window=PHI2_WINDOW_NS)
+    return parameters
+
+
+def ideal_parameters():
+    """The loop as drawn on paper: exact ratios, infinite gain, no swing limit, exact thresholds."""
+    parameters = {"vref": FULL_SCALE, "int1_kick": 0.0, "int1_slew": 1e9, "int1_tau": 1e-3,
+                  "int1_window": PHI2_WINDOW_NS}
+    for array, counts in UNITS.items():
+        parameters[f"{array}_cs"] = counts["cs"]
+        parameters[f"{array}_ci"] = counts["ci"]
+        parameters.update({f"{array}_cd_{unit}": 1.0 for unit in range(7)})
+        parameters[f"{array}_gains"] = [(-10.0, 0.0), (10.0, 0.0)]
+        parameters[f"{array}_swing"] = 10.0
+    parameters.update({f"threshold_{index}": (index - 3) * FULL_SCALE / 7 for index in range(7)})
+    return parameters
+
+
+def thresholds_at_limit(parameters):
+    """Every threshold THRESHOLD_LIMIT_LSB off its tap, in alternating directions."""
+    moved = dict(parameters)
+    for index in range(7):
+        moved[f"threshold_{index}"] = (index - 3 + THRESHOLD_LIMIT_LSB * (-1) ** index) * parameters["vref"] / 7
+    return moved
+
+
+def write_parameters(path, parameters):
+    lines = []
+    for name, value in parameters.items():
+        if name.endswith("_gains"):
+            array = name[:-len("_gains")]
+            for level, inverse in value:
+                lines += [f"{array}_level {level:.9g}", f"{array}_inverse_gain {inverse:.9g}"]
+        else:
+            lines.append(f"{name} {value:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# noise
+
+def flicker(length, in_band_rms, generator):
+    """Seeded 1/f noise whose density K/f holds in_band_rms between 1 Hz and the band edge."""
+    coefficient = in_band_rms ** 2 / np.log(BAND_HZ / 1.0)
+    frequency = np.fft.rfftfreq(length, 1 / CLOCK_HZ)
+    density = np.zeros_like(frequency)
+    density[1:] = coefficient / frequency[1:]
+    # each bin's cosine carries density times the bin width on average
+    amplitude = np.sqrt(density * CLOCK_HZ / length)
+    bins = amplitude * (generator.standard_normal(len(frequency)) + 1j * generator.standard_normal(len(frequency)))
+    return np.fft.irfft(bins * length / 2, length)
+
+
+def noise_sequences(path, length, parameters, noise, temperature, seed=SEED):
+    """Noise of every cycle at the modulator input and at the second integrator's input, V.
+
+    kT/C of the sampling and DAC capacitors on both phases and both sides,
+    4 kT (Cs + DAC)/Cs^2, and the OTAs' .noise estimates, white and 1/f. These are estimates:
+    ngspice's devices make no noise in a transient.
+    """
+    generator = np.random.default_rng(seed)
+    kelvin = temperature + 273.15
+    columns = []
+    for array, ota in (("int1", "ota1"), ("int2", "ota2")):
+        dac = sum(parameters[f"{array}_cd_{unit}"] for unit in range(7)) * 1e-15
+        sampling = parameters[f"{array}_cs"] * 1e-15
+        ktc = np.sqrt(4 * BOLTZMANN * kelvin * (sampling + dac)) / sampling
+        white = 1e-6 * noise[f"{ota}_thermal_uv"] * np.sqrt(OSR)
+        columns.append(ktc * generator.standard_normal(length) + white * generator.standard_normal(length)
+                       + flicker(length, 1e-6 * noise[f"{ota}_flicker_uv"], generator))
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e")
+
+
+# runs of the model
+
+def simulate(parameters_file, codes_file, record, settling, amplitude=0.0, dc=0.0, signal_bin=0, noise_file=None):
+    if not MODEL.exists():
+        raise ModelError(f"{MODEL} is not built (make all)")
+    arguments = ["vvp", "-n", str(MODEL), f"+params={parameters_file}", f"+codes={codes_file}",
+                 f"+record={record}", f"+settling={settling}", f"+amplitude={amplitude:.9g}",
+                 f"+dc={dc:.9g}", f"+bin={signal_bin}"]
+    if noise_file:
+        arguments.append(f"+noise={noise_file}")
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise ModelError(f"model run failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return spectrum.read_codes(codes_file)
+
+
+def sweep(folder, name, parameters, levels_dbfs, noise_file):
+    """SNDR and SNR at each input level, and the codes of the best."""
+    parameters_file = folder / f"{name}.params"
+    write_parameters(parameters_file, parameters)
+    rows, best = [], None
+    for level in levels_dbfs:
+        codes_file = folder / f"{name}.codes"
+        amplitude = FULL_SCALE * 10 ** (level / 20)
+        codes = simulate(parameters_file, codes_file, RECORD, SETTLING, amplitude=amplitude,
+                         signal_bin=SIGNAL_BIN, noise_file=noise_file)
+        result = spectrum.analyse(codes, OSR, SIGNAL_BIN)
+        rows.append((level, result.sndr_db, result.snr_db))
+        if best is None or result.sndr_db > best[1]:
+            best = (level, result.sndr_db, codes)
+    return rows, best
+
+
+def main():
+    header, netlist, folder = blocks.signoff_environment()
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    logs = block_figures(folder / "blocks", header, netlist)
+    vref = 1e-3 * blocks.figures(logs["settle"], "settle", ["vref_pins_mv"])["vref_pins_mv"]
+    parameters = corner_parameters(logs, vref, header, draw=True)
+    noise = {}
+    for ota in ("ota1", "ota2"):
+        found = blocks.figures(logs[f"{ota}_loop"], f"{ota}_loop", ["noise_thermal_uv", "noise_flicker_uv"])
+        noise.update({f"{ota}_thermal_uv": found["noise_thermal_uv"], f"{ota}_flicker_uv": found["noise_flicker_uv"]})
+    noise_file = folder / "noise.txt"
+    noise_sequences(noise_file, SETTLING + RECORD, parameters, noise, temperature)
+
+    rows, best = sweep(folder, "model", parameters, LEVELS_DBFS, noise_file)
+    limit_rows, limit_best = sweep(folder, "thresholds_at_limit", thresholds_at_limit(parameters),
+                                   VARIANT_LEVELS_DBFS, noise_file)
+    ideal_rows, ideal_best = sweep(folder, "ideal", ideal_parameters(), VARIANT_LEVELS_DBFS, None)
+
+    # files for the datasheet's plots
+    with open(folder / "levels.csv", "w") as table:
+        table.write("level_dbfs,sndr_db,snr_db\n")
+        table.writelines(f"{level},{sndr:.3f},{snr:.3f}\n" for level, sndr, snr in rows)
+    np.savetxt(folder / "codes_peak.txt", best[2], fmt="%d")
+    (folder / "peak.txt").write_text(f"signal_bin = {SIGNAL_BIN}\nlevel_dbfs = {best[0]}\n")
+
+    for level, sndr, snr in rows:
+        print(f"model at {level} dBFS: SNDR {sndr:.2f} dB, SNR {snr:.2f} dB")
+    print(f"ota1_swing_v = {parameters['int1_swing']:.4f}")
+    print(f"ota2_swing_v = {parameters['int2_swing']:.4f}")
+    print(f"a1 = {parameters['int1_cs'] / parameters['int1_ci']:.6f}")
+    print(f"a2 = {parameters['int2_cs'] / parameters['int2_ci']:.6f}")
+    print(f"sndr_peak_level_dbfs = {best[0]}")
+    print(f"sndr_peak_thresholds_at_limit_db = {limit_best[1]:.2f}")
+    print(f"sndr_peak_ideal_db = {ideal_best[1]:.2f}")
+    print(f"sndr_peak_db = {best[1]:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, RuntimeError) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        sys.exit(1)
