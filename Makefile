@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/dwa.sv
 
-.PHONY: all setup logic reset sim track overload crossings test check clean
+.PHONY: all setup logic reset sim track overload crossings plots test check clean
 
 all: build/rtl/dwa_cosim.vvp build/model/loris_delta.vvp build/gds/int1_caps.gds \
     build/flow/reports/sky130hd/dwa/base/6_power_typical.rpt
@@ -60,6 +60,13 @@ overload: all
 
 crossings: all
 	$(PYTHON) sweeps/crossings.py
+
+# datasheet plots and results from the last whole sign-off run, for example
+# make plots RUN="clean-clone CI run of 1a2b3c4, 2026-12-23"
+plots:
+	@test -n "$(RUN)" || { echo 'usage: make plots RUN="name of the sign-off run"' >&2; exit 2; }
+	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/results.py --run "$(RUN)"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -246,6 +246,29 @@ Track run over its CPU budget
    takes 8.5 CPU minutes at tt. That meets our target of 10 but not the budget of 5, so the item
    stays in the pending list.
 
+Model and its benches
+---------------------
+
+Slew read from the DAC's kick
+   The settle bench's first slew figure read 838 V/us, the first nanosecond of phi2, where the
+   DAC plates switch faster than OTA1 answers and v1 jumps through Ci1 the wrong way by about
+   1.4 steps. The slew is now read after that jump's peak (39 V/us at tt), and the jump is its
+   own figure (kick_ratio), which the model applies before slewing.
+
+Planted half capacitor that floated
+   The first version of the half-integrating-capacitor fault left out the stubs of half the
+   integrating units, so their top plates floated. The benches' operating points then failed
+   on a singular matrix, ota1_loop could not set v1, and the model bench stopped with no figure,
+   which counts as no catch. The fault now shorts those units onto their own bottom-plate strap,
+   and every node keeps a path at DC.
+
+Loop spurs read as an off-bin signal
+   The SNDR routine first judged coherence from the bins just outside the signal's lobe. With
+   the half capacitor planted, the loop makes tones beside the signal, and the routine refused
+   the stream as off its bin. It now judges the balance of the lobe's two side bins, which a
+   sine off its bin tips by about 1.5 times the offset of bin k's power and a separate tone
+   leaves alone.
+
 Bench pitfalls
 --------------
 

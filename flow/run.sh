@@ -9,6 +9,7 @@ if [[ ${1:-} == --report ]]; then
     exec python3 -m loris.power --flow
 fi
 
+: "${FLOW_HOME:?set FLOW_HOME to the OpenROAD-flow-scripts flow folder}"
 work=$root/build/flow
 results=$work/results/sky130hd/dwa/base
 reports=$work/reports/sky130hd/dwa/base
