@@ -1,8 +1,9 @@
 Design notes
 ============
 
-These notes give the sizing arguments that are too long for a comment beside a device. The
-loop, its gains and the common modes are described in the README.
+These notes give the sizing arguments that are too long for a comment beside a device, and
+describe the real-number model. The loop's gains are below, and the blocks, pins and clock
+phases are in the README.
 
 Loop scaling
 ------------

@@ -29,6 +29,7 @@ def main():
     print(f"model_mean_mv = {1e3 * mean_model:.4f}")
     print(f"vref_pins_mv = {1e3 * vref:.3f}")
     print(f"error_pct = {100 * abs(mean_model - mean_transistors) / model.FULL_SCALE:.4f}")
+    print(f"cpu_min = {model.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -2,8 +2,10 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +30,7 @@ SEED = 1
 LEVELS_DBFS = (-60, -40, -20, -12, -8, -6, -4, -3, -2, -1.5, -1, -0.5)
 VARIANT_LEVELS_DBFS = (-6, -4, -3, -2, -1.5, -1, -0.5)
 THRESHOLD_LIMIT_LSB = 0.25
+SIMULTANEOUS_RUNS = 4     # model runs side by side, one process each
 
 # unit capacitors as drawn, um, and their counts per side
 UNIT_SIDE_UM = {"int1": 11.03, "int2": 4.85}
@@ -41,20 +44,14 @@ class ModelError(RuntimeError):
 # block benches
 
 def block_figures(folder, header, netlist, extra=None):
-    """Runs the block benches of one corner and returns their logs by bench.
+    """Runs the block benches of one corner side by side and returns their logs by bench.
 
-    The thresholds bench is the long one, so it runs beside the others. extra names one more
-    bench to start first, beside them all.
+    extra names one more bench to run beside them.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    started = {}
-    for bench in ([extra] if extra else []) + ["thresholds"]:
-        started[bench] = blocks.start(bench, folder / bench, header, netlist)
-    logs = {bench: blocks.run(bench, folder / bench, header, netlist)
-            for bench in ("capacitors", "ota1_loop", "ota2_loop", "settle")}
-    for bench, (process, log) in started.items():
-        logs[bench] = blocks.finish(bench, folder / bench, process, log)
-    return logs
+    benches = ([extra] if extra else []) + ["thresholds", "capacitors", "ota1_loop", "ota2_loop", "settle"]
+    started = {bench: blocks.start(bench, folder / bench, header, netlist) for bench in benches}
+    return {bench: blocks.finish(bench, folder / bench, process, log) for bench, (process, log) in started.items()}
 
 
 def swing(table, bench):
@@ -200,6 +197,13 @@ def noise_sequences(path, length, parameters, noise, temperature, seed=SEED):
     np.savetxt(path, np.column_stack(columns), fmt="%.6e")
 
 
+def cpu_minutes():
+    """CPU time of this bench and every simulation that it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 # runs of the model
 
 def simulate(parameters_file, codes_file, record, settling, amplitude=0.0, dc=0.0, signal_bin=0, noise_file=None):
@@ -220,17 +224,18 @@ def sweep(folder, name, parameters, levels_dbfs, noise_file):
     """SNDR and SNR at each input level, and the codes of the best."""
     parameters_file = folder / f"{name}.params"
     write_parameters(parameters_file, parameters)
-    rows, best = [], None
-    for level in levels_dbfs:
-        codes_file = folder / f"{name}.codes"
-        amplitude = FULL_SCALE * 10 ** (level / 20)
-        codes = simulate(parameters_file, codes_file, RECORD, SETTLING, amplitude=amplitude,
-                         signal_bin=SIGNAL_BIN, noise_file=noise_file)
-        result = spectrum.analyse(codes, OSR, SIGNAL_BIN)
-        rows.append((level, result.sndr_db, result.snr_db))
-        if best is None or result.sndr_db > best[1]:
-            best = (level, result.sndr_db, codes)
-    return rows, best
+
+    def level_run(level):
+        codes = simulate(parameters_file, folder / f"{name}_{level}.codes", RECORD, SETTLING,
+                         amplitude=FULL_SCALE * 10 ** (level / 20), signal_bin=SIGNAL_BIN,
+                         noise_file=noise_file)
+        return level, spectrum.analyse(codes, OSR, SIGNAL_BIN), codes
+
+    with ThreadPoolExecutor(SIMULTANEOUS_RUNS) as pool:
+        runs = list(pool.map(level_run, levels_dbfs))
+    rows = [(level, result.sndr_db, result.snr_db) for level, result, _ in runs]
+    level, result, codes = max(runs, key=lambda run: run[1].sndr_db)
+    return rows, (level, result.sndr_db, codes)
 
 
 def main():
@@ -268,6 +273,7 @@ def main():
     print(f"sndr_peak_thresholds_at_limit_db = {limit_best[1]:.2f}")
     print(f"sndr_peak_ideal_db = {ideal_best[1]:.2f}")
     print(f"sndr_peak_db = {best[1]:.2f}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

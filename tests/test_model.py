@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+from loris import averager, blocks, model, spectrum
+
+
+def gain_table(plus, minus):
+    # 70 dB near zero, falling through 40 dB at +plus and -minus
+    levels = [-1.4, -minus, -1.0, -0.5, 0.0, 0.5, 1.0, plus, 1.4]
+    table = []
+    for level in sorted(set(levels)):
+        edge = plus if level > 0 else minus
+        table.append((level, 70.0 if abs(level) < edge - 0.05 else (40.0 if abs(level) == edge else 20.0)))
+    return table
+
+
+def test_swing_is_the_nearer_crossing_in_both_orders():
+    assert model.swing(gain_table(1.1, 1.2), "ota") == pytest.approx(1.1, abs=1e-9)
+    assert model.swing(gain_table(1.2, 1.1), "ota") == pytest.approx(1.1, abs=1e-9)
+
+
+def test_swing_interpolates_in_db():
+    table = [(-1.0, 20.0), (-0.5, 60.0), (0.0, 70.0), (0.5, 60.0), (1.0, 20.0)]
+    assert model.swing(table, "ota") == pytest.approx(0.75)
+
+
+def test_swing_needs_a_crossing():
+    with pytest.raises(blocks.BenchError, match="does not fall"):
+        model.swing([(-0.5, 70.0), (0.0, 70.0), (0.5, 69.0)], "ota")
+
+
+def test_figures_and_gain_lines_must_be_there():
+    text = "gain_db = 70.2\nstatic gain 70 dB at v1 = 0.0 V\nstatic gain 69 dB at v1 = 0.27 V\n"
+    assert blocks.figures(text, "ota1_loop", ["gain_db"]) == {"gain_db": 70.2}
+    with pytest.raises(blocks.BenchError, match="no pm_deg"):
+        blocks.figures(text, "ota1_loop", ["gain_db", "pm_deg"])
+    with pytest.raises(blocks.BenchError, match="2 static gain lines"):
+        blocks.static_gains(text, "ota1_loop")
+    table = blocks.static_gains(text + "static gain 68 dB at v1 = -0.27 V\n", "ota1_loop")
+    assert table == [(-0.27, 68.0), (0.0, 70.0), (0.27, 69.0)]
+
+
+def test_capacitors_are_the_mean_of_both_sides():
+    lines = []
+    for array in ("int1", "int2"):
+        for kind, value in (("cs", 1750.0), ("ci", 7000.0)):
+            lines += [f"{array}_{kind}_p_ff = {value + 10}", f"{array}_{kind}_n_ff = {value - 30}"]
+        lines += [f"{array}_dac{unit}_{side}_ff = {250 + unit + (2 if side == 'p' else 0)}"
+                  for unit in range(7) for side in "pn"]
+    values = model.capacitor_values("\n".join(lines))
+    assert values["int1_cs"] == pytest.approx(1740.0)
+    assert values["int2_ci"] == pytest.approx(6990.0)
+    assert values["int1_cd_6"] == pytest.approx(257.0)
+
+
+def test_flicker_density_holds_its_band():
+    in_band = 10e-6
+    noise = model.flicker(1 << 20, in_band, np.random.default_rng(3))
+    power = np.abs(np.fft.rfft(noise)) ** 2 * 2 / len(noise) ** 2
+    frequency = np.fft.rfftfreq(len(noise), 1 / model.CLOCK_HZ)
+    window = (frequency > 100) & (frequency < 20e3)
+    expected = in_band ** 2 / np.log(20e3) * np.log(20e3 / 100)
+    assert power[window].sum() == pytest.approx(expected, rel=0.1)
+
+
+def test_ideal_loop_reads_its_paper_sndr_and_mean(tmp_path):
+    parameters = tmp_path / "ideal.params"
+    model.write_parameters(parameters, model.ideal_parameters())
+
+    codes = model.simulate(parameters, tmp_path / "sine.codes", model.RECORD, 256,
+                           amplitude=10 ** (-2 / 20), signal_bin=model.SIGNAL_BIN)
+    # a noiseless loop reads 92.8 to 94.5 dB here, as a tiny change of amplitude moves its tones
+    assert spectrum.analyse(codes, model.OSR, model.SIGNAL_BIN).sndr_db == pytest.approx(93.5, abs=2.5)
+
+    codes = model.simulate(parameters, tmp_path / "dc.codes", 112, 0, dc=0.5)
+    assert averager.weighted_mean(codes) == pytest.approx(0.5, abs=2.5e-4)
+
+
+def test_half_integrating_capacitor_spoils_the_loop(tmp_path):
+    half = model.ideal_parameters()
+    half["int1_ci"] /= 2
+    parameters = tmp_path / "half.params"
+    model.write_parameters(parameters, half)
+    codes = model.simulate(parameters, tmp_path / "sine.codes", model.RECORD, 256,
+                           amplitude=10 ** (-2 / 20), signal_bin=model.SIGNAL_BIN)
+    assert spectrum.analyse(codes, model.OSR, model.SIGNAL_BIN).sndr_db < 80

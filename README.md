@@ -24,61 +24,57 @@ vinn ──►│ integrator1  ├───►│ integrator2  ├───►�
 
 ## Results
 
-Figures are from the whole sign-off run that `.ci/run` made in a fresh clone of commit 19762ef
-with an empty HOME, on 2026-12-23 (17:13 to 17:35 UTC). loris_delta ended SIGNOFF OPEN and
-int1_caps SIGNOFF PASS. The first integrator's capacitors are the extracted layout wherever they
-appear, and every other block is its schematic with estimated wire loads. Where a row is judged
-at four corners the worst corner is given, and signoff/pending lists every item still open.
+Figures are from the whole sign-off run that `.ci/run` made in a fresh clone of commit e9b0807
+with an empty HOME, on 2026-12-23 (20:28 to 21:23 UTC). Both configurations ended SIGNOFF PASS.
+The first integrator's capacitors are the extracted layout wherever they appear, and every other
+block is its schematic with estimated wire loads. The table gives the worst corner of each row.
+doc/datasheet.rst has minimum, typical and maximum over the corners, the source of every figure,
+and the plots.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| OTA1 DC gain in its integrator | at least 60 dB | 69.3 dB | ff_cold | met |
-| OTA2 DC gain in its integrator | at least 60 dB | 67.6 dB | ff_cold | met |
-| OTA1 differential phase margin | at least 60 deg | 77.1 deg | ff_cold | met |
-| OTA2 differential phase margin | at least 60 deg | 75.1 deg | ff_cold | met |
-| OTA1 common-mode phase margin | at least 45 deg | 86.0 deg | ss_cold | met |
-| OTA2 common-mode phase margin | at least 45 deg | 72.4 deg | ff_cold | met |
-| First integrator settling to 0.1%, extracted array | at most 150 ns | 117.5 ns | ss_cold | met |
-| Thresholds 1 to 7, 3 sigma of 30 samples | within 0.25 LSB | 0.190, 0.136, 0.152, 0.201, 0.153, 0.183, 0.177 LSB | tt | met |
-| Thresholds, stretch | within 0.15 LSB | as above | tt | threshold 2 only |
-| DAC unit spread, extracted array | at most 0.1% | 0.0071% | ff_cold | met |
-| Tracking at -50%, 0 and +50% | within 0.3% FS | 0.012, -0.012, -0.024% FS | tt | met |
-| Tracking at +50% | within 0.3% FS | -0.024% FS | tt and ff_cold | met |
-| Bias start-up, 0.1 and 100 us ramps | at most 5 us | 0.173 us | ss_hot, 0.1 us | met |
-| Logic bench failures, checks | 0, at least 10,000 | 0 of 28,922 | RTL | met |
-| Unknown outputs after reset | 0 | 0 | RTL | met |
-| Power, total | at most 1.3 mW | 0.69 mW analog, logic not yet known | tt | open |
-| Model SNDR, agreement, flow | | not built yet | | open |
-| int1_caps DRC, LVS, extraction | zero errors, match | clean, 84 units matched, 2.23 pF of wiring | | met |
-| Planted faults | each caught | bias_startup_open, pointer_wraps_at_8, displaced_dac_strap | | met |
-
-Rows of our own, in the same run:
-
-| Row | Limit | Figure | Where |
+| Row | Limit | Worst | Where |
 |---|---|---|---|
-| OTA1 1/A change over v1 | at most 1.2e-4 | 8.9e-5 | ss_hot |
-| OTA2 1/A change over v2 | at most 1.0e-3 | 5.8e-4 | ss_hot |
-| Thresholds without mismatch | within 0.25 LSB | 0.018 LSB | ss_hot |
-| Threshold shift for 50 mV of v2 common mode | at most 0.05 LSB | 0.023 LSB | ss_cold |
-| phi1 to the last valid comparator output | at most 100 ns | 51.7 ns | ss_hot |
-| Switches in the phi2 path, worst | at most 1 kohm | 773 ohm | ss_cold |
-| Input switch spread over 0.4 to 1.4 V | at most 1.5 kohm | 654 ohm | ss_cold |
+| OTA1, OTA2 DC gain in their integrators | at least 60 dB | 69.3, 67.6 dB | ff_cold |
+| OTA1, OTA2 differential phase margin | at least 60 deg | 77.1, 75.1 deg | ff_cold |
+| OTA1, OTA2 common-mode phase margin | at least 45 deg | 86.0, 72.4 deg | ss_cold, ff_cold |
+| First integrator settling to 0.1% | at most 150 ns | 117.5 ns | ss_cold |
+| Thresholds 1 to 7, 3 sigma of 30 samples | within 0.25 LSB | 0.202 LSB (threshold 4) | tt |
+| Thresholds, stretch | within 0.15 LSB | met by threshold 2 only | tt |
+| DAC unit spread, extracted array | at most 0.1% | 0.0071% | ff_cold |
+| Tracking at -50%, 0 and +50% | within 0.3% FS | -0.024% FS | tt |
+| Tracking at +50% | within 0.3% FS | -0.024% FS | tt |
+| Model peak SNDR | at least 80 dB, stretch 84 dB | 84.3 dB | ss_hot |
+| Model against transistors at +50% | at most 0.1% FS | 0.024% FS | tt |
+| Power from supply and references, with the logic | at most 1.3 mW | 0.718 mW | tt |
+| Bias start-up, 0.1 and 100 us ramps | at most 5 us | 0.173 us | ss_hot |
+| Logic bench, reset test | no failure, 10,000 checks, no unknown output | 0 of 28,922, 0 | RTL |
+| Logic flow, routing and slack with 5% derate | no violation, slack at least 0 | 0, setup 8.55 ns, hold 0.37 ns | slow, fast |
+| int1_caps DRC, LVS, extraction | zero errors, match | clean, matched | |
+| Planted faults | each caught | all four | |
+
+The power is 0.688 mW of analog circuit from the transistors and 0.030 mW of logic from the
+flow's report at the typical corner. The model's peak lies at -1 to -1.5 dBFS on a 5.23 kHz
+sine. With every threshold 0.25 LSB off its tap it reads 83.5 dB at worst, and the ideal loop
+reads 94.4 dB, so OTA1's noise (pending) is what costs most. The model and the transistors
+agree within 0.012 to 0.024% FS, one or two steps of the weighted mean. Our own rows all hold
+(OTA1 and OTA2 1/A change 8.9e-5 and 5.8e-4, nominal thresholds within 0.018 LSB, threshold
+shift 0.023 LSB for 50 mV of common mode, last comparator decision 51.7 ns after phi1, every
+phi2 switch at most 773 ohm).
 
 The references measured at the pins read 999.75 to 999.79 mV in the track runs, so the ladder's
-current costs less than 0.03% of full scale. One step of the weighted mean is 0.012% FS, so the
-tracking errors are one or two steps. v2's largest excursion in the +50% track runs is 0.59 V
-differential (ss_cold), with v2p at most 1.18 V and v2n at least 0.56 V. The DAC unit spread of
-the extracted array holds its routing differences and the simulator's numerical spread together.
-Magic's extraction makes every MIM unit about 4.6% larger than its schematic (doc/failures.rst),
-which slows the settling but leaves the ratios alone.
+current costs less than 0.03% of full scale. v2's largest excursion in the +50% track runs is
+0.59 V differential (ss_cold). The DAC unit spread of the extracted array holds its routing
+differences and the simulator's numerical spread together. Magic's extraction makes every MIM
+unit about 4.6% larger than its schematic (doc/failures.rst), which slows the settling but
+leaves the ratios alone.
 
-ota1_loop also prints OTA1's noise referred to the modulator input, a .noise estimate because
-ngspice's devices are silent in a transient: 20.6 to 26.9 uV thermal and 21.9 to 25.9 uV flicker
-in the band over the corners, above the thermal budget of about 15 uV (pending). The overload run
-(`make overload`, at tt on the tree that became commit 19762ef) held 1.1 of full scale for 100
-codes, reached 1.65 V on v1 and 1.75 V on v2 differential, and 30 codes after the step to +25%
-its weighted mean was off by -0.024% FS. doc/crossings.rst lists the crossing runs, where the
-OTAs' gain over their swing is the one miss (pending).
+ota1_loop prints OTA1's noise referred to the modulator input, a .noise estimate because
+ngspice's devices are silent in a transient. It reads 20.6 to 26.9 uV thermal and 21.9 to
+25.9 uV flicker in the band over the corners, above the thermal budget of about 15 uV
+(pending), and the model carries it. The overload run (`make overload`, at tt on the tree that
+became commit 19762ef) held 1.1 of full scale for 100 codes, reached 1.65 V on v1 and 1.75 V on
+v2 differential, and 30 codes after the step to +25% its weighted mean was off by -0.024% FS.
+doc/crossings.rst lists the crossing runs, where the OTAs' gain over their swing is the one miss
+(pending).
 
 ## Blocks
 
@@ -150,16 +146,24 @@ which the IP does not use.
 | Bench | Block | Figures | Corners |
 |---|---|---|---|
 | ota1_loop | ota1, cmfb in integrator1 | gain_db, pm_deg, cm_pm_deg, gain_change, noise_thermal_uv, noise_flicker_uv | four |
-| ota2_loop | ota2, cmfb in integrator2 | gain_db, pm_deg, cm_pm_deg, gain_change, gain_plus_db, gain_minus_db | four |
-| settle | integrator1 with its switches and gating | settle_ns | four |
+| ota2_loop | ota2, cmfb in integrator2 | gain_db, pm_deg, cm_pm_deg, gain_change, gain_plus_db, gain_minus_db, noise_thermal_uv, noise_flicker_uv | four |
+| settle | integrator1 with its switches and gating | settle_ns, and for the model kick_ratio, slew_v_per_us, tau_ns, vref_pins_mv | four |
 | switches | tgate, nswitch, dac_gate with dac_switch | on-resistance over 0.3 to 1.5 V | four |
 | thresholds | quantizer driven by OTA2, its CMFB and Ci2 | error1_lsb to error7_lsb, cm_shift_lsb, decision_ns | four, and 30 samples at tt |
 | dac_units | int1_caps, extracted | spread_pct | four |
 | startup | bias, 0.1 and 100 us supply ramps | settle_us | four |
 | track | whole modulator, 16 + 96 codes | error_pct, vref_pins_mv, v2_peak_v | tt at -50%, 0 and +50%, four at +50% |
-| power | whole modulator, 20 cycles after 10 | analog_mw | tt |
+| power | whole modulator, 20 cycles after 10, plus the logic from the flow's report | analog_mw, logic_mw, total_mw | tt |
+| model | capacitors, ota1_loop, ota2_loop, settle and thresholds, then the real-number model over 12 input levels | sndr_peak_db, the unlocked peaks with thresholds at 0.25 LSB and of the ideal loop | four |
+| agree | the same block benches beside a track run at +50%, then the model | error_pct | four |
 | logic, reset | rtl/dwa.sv in Icarus | failures, checks, unknown_outputs | none |
+| flow | rtl/dwa.sv through OpenROAD-flow-scripts on sky130hd | route_violations, setup and hold slack at slow and fast, logic_power_mw | none |
 | overload (outside CI) | whole modulator, 100 codes at 1.1 of full scale, then +25% | error_pct 30 codes later | tt |
+
+The model and agree benches are commands that run their block benches on the sign-off's own
+header and netlist of the corner, so the model always takes the extracted int1_caps and the
+corner's devices (doc/design.rst, Real-number model). capacitors (benches/capacitors.sp) runs
+only inside them. The flow bench reads the reports of flow/run.sh, which `make` runs first.
 
 signoff/int1_caps.toml judges the drawn array alone (DRC, LVS, extraction and dac_unit_match),
 and the planted fault displaced_dac_strap must fail it. In signoff/loris_delta.toml the array
@@ -167,9 +171,12 @@ has its layout key, so every bench that instantiates it simulates the extracted 
 
 ## CPU time
 
-The time of one ngspice run of each bench at tt, on one thread, from the CI run above, where
-eight simulations shared the machine. That whole run took 22 minutes on 8 cores and 151 CPU
-minutes.
+The time of one ngspice run of each block bench at tt, on one thread, comes from the CI run of
+commit 19762ef, where eight simulations shared the machine. The model and agree benches print
+their own CPU time with every simulation that they start (cpu_min), here from `make sim` at tt
+on the tree of commit e9b0807 with the two benches running side by side. The whole CI run of
+e9b0807 took 55 minutes on 8 cores and 309 CPU minutes, 15 of those minutes in the planted
+faults, which rerun the model at every corner.
 
 | Bench | CPU time at tt | Budget |
 |---|---|---|
@@ -184,8 +191,12 @@ minutes.
 | power, whole modulator, 30 cycles | 3.1 min | 1.5 min |
 | overload (outside CI), 226 codes | 14 min | |
 | logic, reset | 0.3 s, 0.01 s | |
+| model, block benches and 26 model runs of 32768 codes | 10.9 min | 4 min |
+| agree, block benches, a track run and the model | 15.4 min | 8 min |
+| flow, OpenROAD-flow-scripts on 2 cores (in `make`) | about 2 min | |
 
-The track, power and thresholds runs miss their budgets and stand in the pending list.
+The track, power, thresholds, model and agree runs miss their budgets and stand in the pending
+list.
 
 ## Running it
 
@@ -200,19 +211,23 @@ make setup check
 ```
 
 The project needs these tools on the PATH: ngspice 45 with d_cosim, Icarus Verilog 13 (iverilog
-and vvp), Magic, netgen and KLayout (for the drawn array), GNU make, patch, Python 3 with numpy,
-scipy and pytest (installed by `make setup`), the SKY130 PDK under $PDK_ROOT, and `signoff`, the
-sign-off command. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is
+and vvp), Magic, netgen and KLayout (for the drawn array), OpenROAD and Yosys with
+OpenROAD-flow-scripts under $FLOW_HOME (for the logic), GNU make, patch, Python 3 with numpy,
+scipy, pytest and matplotlib (installed by `make setup`), the SKY130 PDK under $PDK_ROOT, and
+`signoff`, the sign-off command. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list
 of figures not yet met and parts not yet built, which `make check` prints at its end.
 
 | Make target | What it does |
 |---|---|
-| `make` | builds the logic that d_cosim loads and the drawn array's GDS (build/gds/int1_caps.gds) |
+| `make` | builds the logic that d_cosim loads, the real-number model, the drawn array's GDS (build/gds/int1_caps.gds) and the logic's flow (build/flow) |
+| `make flow` | rtl/dwa.sv through the stock OpenROAD flow, slow and fast corners with a 5% derate |
+| `make sim BENCH=model CORNER=ss_hot` | the model's peak SNDR at one corner, with its block benches |
+| `make plots RUN="..."` | the datasheet's plots and results table from the last whole sign-off run |
 | `make sim BENCH=settle CORNER=ss_cold` | one bench at one corner |
 | `make track` | whole modulator at tt, +50% of full scale |
 | `make logic`, `make reset` | self-checking logic bench and the Icarus reset test |
-| `make test` | tests of the averager |
+| `make test` | tests of the averager, the SNDR routine, the power total and the results table |
 | `make check` | `make` and `make test`, then `signoff run` on each configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the three crossings, written to doc/crossings.rst |
 | `make overload` | the overload run at tt |
@@ -225,9 +240,11 @@ of figures not yet met and parts not yet built, which `make check` prints at its
 | spice/ | one subcircuit a block |
 | layout/ | the Magic script that draws int1_caps, its make rules and the picture script |
 | rtl/ | the averaging pointer and its d_cosim wrapper |
+| model/ | the real-number model of the loop in SystemVerilog and its bench |
+| flow/ | the logic's OpenROAD flow script, its configuration and constraints |
 | benches/ | ngspice decks, the logic benches, the modulator's fixture and the shared sources |
-| loris/ | the averager that reads the track run's raw file |
-| tests/ | tests of the averager (cases/ holds the generator of their synthetic track runs, which the tests run into a temporary folder) and the planted faults (faults/) |
+| loris/ | measurements: the averager, the SNDR routine, the model and agree benches with their block-bench runner, and the power total |
+| tests/ | tests of the measurements (cases/ holds the generators of their synthetic track runs and code streams, which the tests run into a temporary folder) and the planted faults (faults/) |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |
 | sweeps/ | the configuration and script of the runs outside CI (crossings, overload) |
-| doc/ | design notes, design review, design failures, crossings and the layout picture |
+| doc/ | datasheet with its plots and results table (and their generators), design notes, design review, design failures, crossings and the layout picture |
