@@ -39,15 +39,10 @@ def expand(path):
 
 def write_deck(bench, folder, header, netlist):
     """The bench's deck behind the corner's header and the cells' netlist, as the sign-off runs it."""
-    source = BENCHES / f"{bench}.sp"
-    title, *body = source.read_text().splitlines()
-    lines = [title, f".include {header}", f".include {netlist}"]
-    for line in body:
-        match = INCLUDE.match(line)
-        lines.extend(expand(source.parent / match.group(1)) if match else [line.replace("$ROOT", str(ROOT))])
+    title, *body = expand(BENCHES / f"{bench}.sp")
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{bench}.sp"
-    deck.write_text("\n".join(lines) + "\n")
+    deck.write_text("\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n")
     return deck
 
 
@@ -67,11 +62,6 @@ def finish(bench, folder, process, log):
     if code != 0 or errors:
         raise BenchError(f"{bench}: ngspice exit {code}, {errors[0] if errors else 'no error line'}; see {folder / bench}.log")
     return text
-
-
-def run(bench, folder, header, netlist):
-    process, log = start(bench, folder, header, netlist)
-    return finish(bench, folder, process, log)
 
 
 def figures(text, bench, names):
