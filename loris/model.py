@@ -107,6 +107,11 @@ def unit_draw(values, coefficient, seed=SEED):
     return drawn
 
 
+def threshold(index, error_lsb, vref):
+    """Threshold index (0 to 6) at v2, error_lsb off its tap; one LSB is vref/7."""
+    return (index - 3 + error_lsb) * vref / 7
+
+
 def corner_parameters(logs, vref, header, draw):
     """The model's parameters from the block benches' logs."""
     parameters = capacitor_values(logs["capacitors"])
@@ -116,7 +121,7 @@ def corner_parameters(logs, vref, header, draw):
 
     errors = blocks.figures(logs["thresholds"], "thresholds", [f"error{index}_lsb" for index in range(1, 8)])
     for index in range(7):
-        parameters[f"threshold_{index}"] = (index - 3 + errors[f"error{index + 1}_lsb"]) * vref / 7
+        parameters[f"threshold_{index}"] = threshold(index, errors[f"error{index + 1}_lsb"], vref)
 
     for array, bench in (("int1", "ota1_loop"), ("int2", "ota2_loop")):
         table = blocks.static_gains(logs[bench], bench)
@@ -139,7 +144,7 @@ def ideal_parameters():
         parameters.update({f"{array}_cd_{unit}": 1.0 for unit in range(7)})
         parameters[f"{array}_gains"] = [(-10.0, 0.0), (10.0, 0.0)]
         parameters[f"{array}_swing"] = 10.0
-    parameters.update({f"threshold_{index}": (index - 3) * FULL_SCALE / 7 for index in range(7)})
+    parameters.update({f"threshold_{index}": threshold(index, 0.0, FULL_SCALE) for index in range(7)})
     return parameters
 
 
@@ -147,7 +152,7 @@ def thresholds_at_limit(parameters):
     """Every threshold THRESHOLD_LIMIT_LSB off its tap, in alternating directions."""
     moved = dict(parameters)
     for index in range(7):
-        moved[f"threshold_{index}"] = (index - 3 + THRESHOLD_LIMIT_LSB * (-1) ** index) * parameters["vref"] / 7
+        moved[f"threshold_{index}"] = threshold(index, THRESHOLD_LIMIT_LSB * (-1) ** index, parameters["vref"])
     return moved
 
 
@@ -191,9 +196,9 @@ def noise_sequences(path, length, parameters, noise, temperature, seed=SEED):
         dac = sum(parameters[f"{array}_cd_{unit}"] for unit in range(7)) * 1e-15
         sampling = parameters[f"{array}_cs"] * 1e-15
         ktc = np.sqrt(4 * BOLTZMANN * kelvin * (sampling + dac)) / sampling
-        white = 1e-6 * noise[f"{ota}_thermal_uv"] * np.sqrt(OSR)
+        white = 1e-6 * noise[ota]["noise_thermal_uv"] * np.sqrt(OSR)
         columns.append(ktc * generator.standard_normal(length) + white * generator.standard_normal(length)
-                       + flicker(length, 1e-6 * noise[f"{ota}_flicker_uv"], generator))
+                       + flicker(length, 1e-6 * noise[ota]["noise_flicker_uv"], generator))
     np.savetxt(path, np.column_stack(columns), fmt="%.6e")
 
 
@@ -244,17 +249,15 @@ def main():
     logs = block_figures(folder / "blocks", header, netlist)
     vref = 1e-3 * blocks.figures(logs["settle"], "settle", ["vref_pins_mv"])["vref_pins_mv"]
     parameters = corner_parameters(logs, vref, header, draw=True)
-    noise = {}
-    for ota in ("ota1", "ota2"):
-        found = blocks.figures(logs[f"{ota}_loop"], f"{ota}_loop", ["noise_thermal_uv", "noise_flicker_uv"])
-        noise.update({f"{ota}_thermal_uv": found["noise_thermal_uv"], f"{ota}_flicker_uv": found["noise_flicker_uv"]})
+    noise = {ota: blocks.figures(logs[f"{ota}_loop"], f"{ota}_loop", ["noise_thermal_uv", "noise_flicker_uv"])
+             for ota in ("ota1", "ota2")}
     noise_file = folder / "noise.txt"
     noise_sequences(noise_file, SETTLING + RECORD, parameters, noise, temperature)
 
     rows, best = sweep(folder, "model", parameters, LEVELS_DBFS, noise_file)
-    limit_rows, limit_best = sweep(folder, "thresholds_at_limit", thresholds_at_limit(parameters),
+    _, limit_best = sweep(folder, "thresholds_at_limit", thresholds_at_limit(parameters),
                                    VARIANT_LEVELS_DBFS, noise_file)
-    ideal_rows, ideal_best = sweep(folder, "ideal", ideal_parameters(), VARIANT_LEVELS_DBFS, None)
+    _, ideal_best = sweep(folder, "ideal", ideal_parameters(), VARIANT_LEVELS_DBFS, None)
 
     # files for the datasheet's plots
     with open(folder / "levels.csv", "w") as table:
