@@ -60,12 +60,10 @@ xtwin_p twin latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 
 xtwin_n twin latch_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * delay after phi1
-xdelay phi1 slow vss sky130_fd_pr__res_high_po w=0.35 l=240 ; about 220 kohm into 240 fF, v2 switches open 30 ns after phi1 at tt
+xdelay phi1 slow vss sky130_fd_pr__res_high_po w=0.35 l=290 ; about 265 kohm into 240 fF, v2 switches open 27.6 ns after phi1 at ff_cold
 xdelay_cap slow vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * v2 switch enable, track = phi1 and not slow
-* Its threshold on the slow ramp sits below that of the fire inverter, so the v2 switches open
-* a few ns before the latch fires.
 xtrack_p1 track_mid phi1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtrack_p2 track slow track_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, for a threshold near 0.75 V
 xtrack_n1 track phi1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -74,9 +72,10 @@ xtrack_bar_p track_bar track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 
 xtrack_bar_n track_bar track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * fire
-* strong pmos and long nmos put the first threshold near 1 V
+* The first inverter's threshold on the slow ramp sits above the track gate's, and its long nmos
+* pulls slow_bar down slowly, so the latch fires 9 ns or more after the v2 switches open.
 xslow_bar_p slow_bar slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xslow_bar_n slow_bar slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xslow_bar_n slow_bar slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds the gap at cold ss, where the threshold drops
 xfire_p fire slow_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xfire_n fire slow_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -18,6 +18,7 @@ BENCHES = {
     "settle": "integrator1, tgate, nswitch, dac_switch",
     "switches": "tgate, nswitch, dac_switch",
     "thresholds": "comparator, ladder (nominal, no mismatch)",
+    "comparator_timing": "comparator, ladder (decision time, switch order, common-mode shift)",
     "dac_units": "int1_caps",
     "startup": "bias",
 }
