@@ -1,4 +1,4 @@
-"""Model bench: the block benches at the sign-off's corner, then the real-number loop over input levels."""
+"""Model bench: the block benches at the sign-off's corner, then the real-number loop over levels and noise seeds."""
 
 import os
 import re
@@ -13,7 +13,9 @@ import numpy as np
 from loris import blocks, spectrum
 
 ROOT = blocks.ROOT
-MODEL = ROOT / "build" / "model" / "loris_delta.vvp"
+MODEL = ROOT / "build" / "model" / "loris_delta"
+MODEL_ICARUS = ROOT / "build" / "model" / "loris_delta.vvp"
+REPLAY = ROOT / "build" / "model" / "loris_replay"
 
 FULL_SCALE = 1.0         # V differential
 CLOCK_HZ = 2.56e6
@@ -26,7 +28,8 @@ BOLTZMANN = 1.380649e-23
 RECORD = 32768
 SIGNAL_BIN = 67          # 5.23 kHz, so the 3rd harmonic lies in the band
 SETTLING = 1024
-SEED = 1
+SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)   # noise, each drawn afresh over the 12 levels
+MISMATCH_SEED = 1                 # one fixed draw of the unit mismatch
 LEVELS_DBFS = (-60, -40, -20, -12, -8, -6, -4, -3, -2, -1.5, -1, -0.5)
 VARIANT_LEVELS_DBFS = (-6, -4, -3, -2, -1.5, -1, -0.5)
 THRESHOLD_LIMIT_LSB = 0.25
@@ -91,7 +94,7 @@ def mim_mismatch(header):
     raise ModelError(f"{header}: no sw_mm_cmim in the kit's global models")
 
 
-def unit_draw(values, coefficient, seed=SEED):
+def unit_draw(values, coefficient, seed=MISMATCH_SEED):
     """Capacitors with a fixed-seed draw of every unit's mismatch scaled to 3 sigma.
 
     Each unit on each side takes 3 sigma times a standard normal draw, and a capacitor of n units
@@ -119,9 +122,10 @@ def corner_parameters(logs, vref, header, draw):
         parameters = unit_draw(parameters, mim_mismatch(header))
     parameters["vref"] = vref
 
-    errors = blocks.figures(logs["thresholds"], "thresholds", [f"error{index}_lsb" for index in range(1, 8)])
+    # against the ideal ladder at the pins, so the ladder's own errors reach the loop
+    errors = blocks.figures(logs["thresholds"], "thresholds", [f"ideal_error{index}_lsb" for index in range(1, 8)])
     for index in range(7):
-        parameters[f"threshold_{index}"] = threshold(index, errors[f"error{index + 1}_lsb"], vref)
+        parameters[f"threshold_{index}"] = threshold(index, errors[f"ideal_error{index + 1}_lsb"], vref)
 
     for array, bench in (("int1", "ota1_loop"), ("int2", "ota2_loop")):
         table = blocks.static_gains(logs[bench], bench)
@@ -182,7 +186,7 @@ def flicker(length, in_band_rms, generator):
     return np.fft.irfft(bins * length / 2, length)
 
 
-def noise_sequences(path, length, parameters, noise, temperature, seed=SEED):
+def noise_sequences(path, length, parameters, noise, temperature, seed):
     """Noise of every cycle at the modulator input and at the second integrator's input, V.
 
     kT/C of the sampling and DAC capacitors on both phases and both sides,
@@ -211,25 +215,51 @@ def cpu_minutes():
 
 # runs of the model
 
-def simulate(parameters_file, codes_file, record, settling, amplitude=0.0, dc=0.0, signal_bin=0, noise_file=None):
-    if not MODEL.exists():
-        raise ModelError(f"{MODEL} is not built (make all)")
-    arguments = ["vvp", "-n", str(MODEL), f"+params={parameters_file}", f"+codes={codes_file}",
-                 f"+record={record}", f"+settling={settling}", f"+amplitude={amplitude:.9g}",
-                 f"+dc={dc:.9g}", f"+bin={signal_bin}"]
+def run(binary, arguments, name):
+    if not binary.exists():
+        raise ModelError(f"{binary} is not built (make all)")
+    command = ["vvp", "-n", str(binary)] if binary.suffix == ".vvp" else [str(binary), "+verilator+quiet"]
+    result = subprocess.run(command + arguments, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or any(mark in output for mark in ("FATAL", "%Fatal", "%Error")):
+        raise ModelError(f"{name} run failed: {output.strip()[-400:]}")
+
+
+def simulate(parameters_file, codes_file, record, settling, amplitude=0.0, dc=0.0, signal_bin=0, noise_file=None,
+             simulator="verilator", trace_file=None):
+    """Codes of one run of the loop; trace_file takes the input, v1, v2 and selects of every recorded cycle."""
+    binaries = {"verilator": MODEL, "icarus": MODEL_ICARUS}
+    if simulator not in binaries:
+        raise ModelError(f"no simulator {simulator}, only {' or '.join(binaries)}")
+    binary = binaries[simulator]
+    arguments = [f"+params={parameters_file}", f"+codes={codes_file}", f"+record={record}",
+                 f"+settling={settling}", f"+amplitude={amplitude:.9g}", f"+dc={dc:.9g}", f"+bin={signal_bin}"]
     if noise_file:
         arguments.append(f"+noise={noise_file}")
-    result = subprocess.run(arguments, capture_output=True, text=True)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise ModelError(f"model run failed: {(result.stdout + result.stderr).strip()[-400:]}")
-    return spectrum.read_codes(codes_file)
+    if trace_file:
+        arguments.append(f"+trace={trace_file}")
+    run(binary, arguments, "model")
+    codes = spectrum.read_codes(codes_file)
+    if len(codes) != record:
+        raise ModelError(f"{codes_file}: {len(codes)} codes, {record} expected")
+    return codes
 
 
-def sweep(folder, name, parameters, levels_dbfs, noise_file):
-    """SNDR and SNR at each input level, and the codes of the best."""
-    parameters_file = folder / f"{name}.params"
-    write_parameters(parameters_file, parameters)
+def replay(parameters_file, cycles_file, out_file):
+    """Next v1 and v2 of every cycle "x v1 v2 select", each integrated once from that cycle's own state."""
+    cycles = sum(1 for line in Path(cycles_file).read_text().splitlines() if line.strip())
+    if cycles == 0:
+        raise ModelError(f"{cycles_file}: no cycles")
+    run(REPLAY, [f"+params={parameters_file}", f"+cycles={cycles_file}", f"+out={out_file}"], "replay")
+    predicted = np.loadtxt(out_file, ndmin=2)
+    if predicted.shape != (cycles, 2):
+        raise ModelError(f"{out_file}: {predicted.shape[0]} predictions of {predicted.shape[1]} values, "
+                         f"{cycles} pairs expected")
+    return predicted[:, 0], predicted[:, 1]
 
+
+def sweep(folder, name, parameters_file, levels_dbfs, noise_file):
+    """SNDR and SNR at each input level, and the level, SNDR and codes of the best."""
     def level_run(level):
         codes = simulate(parameters_file, folder / f"{name}_{level}.codes", RECORD, SETTLING,
                          amplitude=FULL_SCALE * 10 ** (level / 20), signal_bin=SIGNAL_BIN,
@@ -239,43 +269,75 @@ def sweep(folder, name, parameters, levels_dbfs, noise_file):
     with ThreadPoolExecutor(SIMULTANEOUS_RUNS) as pool:
         runs = list(pool.map(level_run, levels_dbfs))
     rows = [(level, result.sndr_db, result.snr_db) for level, result, _ in runs]
-    level, result, codes = max(runs, key=lambda run: run[1].sndr_db)
+    level, result, codes = max(runs, key=lambda entry: entry[1].sndr_db)
     return rows, (level, result.sndr_db, codes)
 
 
-def main():
-    header, netlist, folder = blocks.signoff_environment()
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    logs = block_figures(folder / "blocks", header, netlist)
+def signoff_temperature():
+    if not os.environ.get("SIGNOFF_TEMP"):
+        raise ModelError("SIGNOFF_TEMP is unset: the sign-off gives every command bench its corner's temperature")
+    return float(os.environ["SIGNOFF_TEMP"])
+
+
+def measure(folder, logs, header, temperature):
+    """The loop on the corner's figures over every noise seed, and its two variants; prints the figures."""
     vref = 1e-3 * blocks.figures(logs["settle"], "settle", ["vref_pins_mv"])["vref_pins_mv"]
     parameters = corner_parameters(logs, vref, header, draw=True)
     noise = {ota: blocks.figures(logs[f"{ota}_loop"], f"{ota}_loop", ["noise_thermal_uv", "noise_flicker_uv"])
              for ota in ("ota1", "ota2")}
-    noise_file = folder / "noise.txt"
-    noise_sequences(noise_file, SETTLING + RECORD, parameters, noise, temperature)
+    parameters_file = folder / "model.params"
+    write_parameters(parameters_file, parameters)
 
-    rows, best = sweep(folder, "model", parameters, LEVELS_DBFS, noise_file)
-    _, limit_best = sweep(folder, "thresholds_at_limit", thresholds_at_limit(parameters),
-                                   VARIANT_LEVELS_DBFS, noise_file)
-    _, ideal_best = sweep(folder, "ideal", ideal_parameters(), VARIANT_LEVELS_DBFS, None)
+    # every seed over every level
+    sweeps = {}
+    for seed in SEEDS:
+        noise_file = folder / f"noise_{seed}.txt"
+        noise_sequences(noise_file, SETTLING + RECORD, parameters, noise, temperature, seed)
+        sweeps[seed] = sweep(folder, f"model_seed{seed}", parameters_file, LEVELS_DBFS, noise_file)
+    peaks = np.array([sweeps[seed][1][1] for seed in SEEDS])
+    lowest = SEEDS[int(np.argmin(peaks))]
+    rows, best = sweeps[lowest]
 
-    # files for the datasheet's plots
+    # The variants run on the first seed's noise only, and the ideal loop on none.
+    limit_file = folder / "thresholds_at_limit.params"
+    write_parameters(limit_file, thresholds_at_limit(parameters))
+    _, limit_best = sweep(folder, "thresholds_at_limit", limit_file, VARIANT_LEVELS_DBFS,
+                          folder / f"noise_{SEEDS[0]}.txt")
+    ideal_file = folder / "ideal.params"
+    write_parameters(ideal_file, ideal_parameters())
+    _, ideal_best = sweep(folder, "ideal", ideal_file, VARIANT_LEVELS_DBFS, None)
+
+    # files for the datasheet's plots, from the lowest seed
     with open(folder / "levels.csv", "w") as table:
         table.write("level_dbfs,sndr_db,snr_db\n")
         table.writelines(f"{level},{sndr:.3f},{snr:.3f}\n" for level, sndr, snr in rows)
     np.savetxt(folder / "codes_peak.txt", best[2], fmt="%d")
-    (folder / "peak.txt").write_text(f"signal_bin = {SIGNAL_BIN}\nlevel_dbfs = {best[0]}\n")
+    (folder / "peak.txt").write_text(f"signal_bin = {SIGNAL_BIN}\nlevel_dbfs = {best[0]}\nseed = {lowest}\n")
 
+    for seed in SEEDS:
+        level, sndr, _ = sweeps[seed][1]
+        print(f"model, noise seed {seed}: peak SNDR {sndr:.2f} dB at {level} dBFS")
     for level, sndr, snr in rows:
-        print(f"model at {level} dBFS: SNDR {sndr:.2f} dB, SNR {snr:.2f} dB")
+        print(f"model at {level} dBFS, noise seed {lowest}: SNDR {sndr:.2f} dB, SNR {snr:.2f} dB")
     print(f"ota1_swing_v = {parameters['int1_swing']:.4f}")
     print(f"ota2_swing_v = {parameters['int2_swing']:.4f}")
     print(f"a1 = {parameters['int1_cs'] / parameters['int1_ci']:.6f}")
     print(f"a2 = {parameters['int2_cs'] / parameters['int2_ci']:.6f}")
     print(f"sndr_peak_level_dbfs = {best[0]}")
+    print(f"sndr_peak_seed = {lowest}")
+    print(f"sndr_peak_mean_db = {peaks.mean():.2f}")
+    print(f"sndr_peak_sigma_db = {peaks.std(ddof=1):.2f}")
+    print(f"sndr_peak_highest_db = {peaks.max():.2f}")
     print(f"sndr_peak_thresholds_at_limit_db = {limit_best[1]:.2f}")
     print(f"sndr_peak_ideal_db = {ideal_best[1]:.2f}")
     print(f"sndr_peak_db = {best[1]:.2f}")
+
+
+def main():
+    header, netlist, folder = blocks.signoff_environment()
+    temperature = signoff_temperature()
+    logs = block_figures(folder / "blocks", header, netlist)
+    measure(folder, logs, header, temperature)
     print(f"cpu_min = {cpu_minutes():.2f}")
 
 

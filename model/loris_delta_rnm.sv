@@ -34,18 +34,27 @@ module loris_delta_rnm (
         int file, index;
         string name;
         real value;
+        logic [7:0] found;
+        found = '0;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "model: cannot open %s", path);
         while (!$feof(file)) begin
             if ($fscanf(file, "%s %f\n", name, value) != 2) $fatal(1, "model: unreadable line in %s", path);
-            if (name == "vref") vref = value;
-            else if ($sscanf(name, "threshold_%d", index) == 1 && index >= 0 && index < 7) threshold[index] = value;
+            if (name == "vref") begin
+                vref = value;
+                found[7] = 1'b1;
+            end else if ($sscanf(name, "threshold_%d", index) == 1 && index >= 0 && index < 7) begin
+                threshold[index] = value;
+                found[index] = 1'b1;
+            end
             else if (!(name.substr(0, 4) == "int1_" && first.store(name.substr(5, name.len() - 1), value))
                   && !(name.substr(0, 4) == "int2_" && second.store(name.substr(5, name.len() - 1), value)))
                 $fatal(1, "model: unknown parameter %s", name);
         end
         $fclose(file);
         if (first.levels < 2 || second.levels < 2) $fatal(1, "model: %s lacks an OTA gain table", path);
+        if (!(&found) || !(&first.found) || !(&second.found))
+            $fatal(1, "model: %s lacks vref, a threshold, a capacitor or a swing", path);
     endtask
 
     // phi1: quantizer and sampling

@@ -20,18 +20,30 @@ module loris_integrator #(
 
     real v = 0.0;
 
+    // capacitors and swing found in the parameter file: cd_0 to cd_6, cs, ci, swing
+    logic [9:0] found = '0;
+
     // parameters by name, without the integrator's prefix
     function automatic bit store(input string name, input real value);
         int index;
         store = 1'b1;
-        if ($sscanf(name, "cd_%d", index) == 1 && index >= 0 && index < 7) cd[index] = value;
-        else if (name == "level") level[levels] = value;
+        if ($sscanf(name, "cd_%d", index) == 1 && index >= 0 && index < 7) begin
+            cd[index] = value;
+            found[index] = 1'b1;
+        end else if (name == "level") level[levels] = value;
         else if (name == "inverse_gain") begin
             inverse_gain[levels] = value;
             levels++;
-        end else if (name == "cs") cs = value;
-        else if (name == "ci") ci = value;
-        else if (name == "swing") swing = value;
+        end else if (name == "cs") begin
+            cs = value;
+            found[7] = 1'b1;
+        end else if (name == "ci") begin
+            ci = value;
+            found[8] = 1'b1;
+        end else if (name == "swing") begin
+            swing = value;
+            found[9] = 1'b1;
+        end
         else if (name == "kick") kick = value;
         else if (name == "slew") slew = value;
         else if (name == "tau") tau = value;

@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -64,13 +68,14 @@ def test_flicker_density_holds_its_band():
 
 
 def test_ideal_loop_reads_its_paper_sndr_and_mean(tmp_path):
+    # catches any change of the noiseless loop's arithmetic or edge order that moves its tones
     parameters = tmp_path / "ideal.params"
     model.write_parameters(parameters, model.ideal_parameters())
 
+    # A tiny change of amplitude moves this loop between 92.8 and 94.8 dB, so the case is pinned.
     codes = model.simulate(parameters, tmp_path / "sine.codes", model.RECORD, 256,
                            amplitude=10 ** (-2 / 20), signal_bin=model.SIGNAL_BIN)
-    # a noiseless loop reads 92.8 to 94.5 dB here, as a tiny change of amplitude moves its tones
-    assert spectrum.analyse(codes, model.OSR, model.SIGNAL_BIN).sndr_db == pytest.approx(93.5, abs=2.5)
+    assert spectrum.analyse(codes, model.OSR, model.SIGNAL_BIN).sndr_db == pytest.approx(92.85, abs=0.5)
 
     codes = model.simulate(parameters, tmp_path / "dc.codes", 112, 0, dc=0.5)
     assert averager.weighted_mean(codes) == pytest.approx(0.5, abs=2.5e-4)
@@ -84,3 +89,57 @@ def test_half_integrating_capacitor_spoils_the_loop(tmp_path):
     codes = model.simulate(parameters, tmp_path / "sine.codes", model.RECORD, 256,
                            amplitude=10 ** (-2 / 20), signal_bin=model.SIGNAL_BIN)
     assert spectrum.analyse(codes, model.OSR, model.SIGNAL_BIN).sndr_db < 80
+
+
+def block_logs(error_lsb, ideal_error_lsb):
+    """Logs of the five block benches as the model reads them, thresholds with both error sets."""
+    capacitors = []
+    for array, cs, ci in (("int1", 1750.0, 7000.0), ("int2", 700.0, 350.0)):
+        for kind, value in (("cs", cs), ("ci", ci)):
+            capacitors += [f"{array}_{kind}_{side}_ff = {value}" for side in "pn"]
+        capacitors += [f"{array}_dac{unit}_{side}_ff = {cs / 7}" for unit in range(7) for side in "pn"]
+    thresholds = [f"error{index + 1}_lsb = {error}" for index, error in enumerate(error_lsb)]
+    thresholds += [f"ideal_error{index + 1}_lsb = {error}" for index, error in enumerate(ideal_error_lsb)]
+    gains = {ota: "\n".join(f"static gain {gain} dB at {node} = {level} V"
+                            for level, gain in gain_table(1.2, 1.2))
+             for ota, node in (("ota1_loop", "v1"), ("ota2_loop", "v2"))}
+    return {"capacitors": "\n".join(capacitors), "thresholds": "\n".join(thresholds),
+            "settle": "kick_ratio = 0.05\nslew_v_per_us = 30\ntau_ns = 12\n", **gains}
+
+
+def test_thresholds_come_from_the_ideal_ladder():
+    # catches thresholds read against the taps as sampled, which hide the ladder's own errors
+    errors = [0.01, -0.02, 0.03, 0.0, -0.01, 0.02, -0.03]
+    ideal_errors = [0.11, 0.12, -0.13, 0.14, 0.05, -0.16, 0.17]
+    parameters = model.corner_parameters(block_logs(errors, ideal_errors), 0.98, None, draw=False)
+    for index, error in enumerate(ideal_errors):
+        assert parameters[f"threshold_{index}"] == pytest.approx((index - 3 + error) * 0.98 / 7, abs=1e-12)
+
+
+def test_thresholds_without_ideal_errors_fail():
+    logs = block_logs([0.0] * 7, [0.0] * 7)
+    logs["thresholds"] = "\n".join(line for line in logs["thresholds"].splitlines() if "ideal_error4" not in line)
+    with pytest.raises(blocks.BenchError, match="no ideal_error4_lsb"):
+        model.corner_parameters(logs, 1.0, None, draw=False)
+
+
+def test_missing_temperature_fails_before_any_simulation(tmp_path):
+    # catches a model bench that quietly runs at 27 C when the sign-off gives no temperature
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+                       SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "loris.model"], cwd=model.ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SIGNOFF_TEMP" in result.stderr
+    assert not (tmp_path / "blocks").exists()
+
+
+@pytest.mark.parametrize("missing", ["vref", "threshold_3", "int1_cd_6", "int2_ci", "int1_swing"])
+def test_a_parameter_file_without_a_value_fails(tmp_path, missing):
+    parameters = model.ideal_parameters()
+    del parameters[missing]
+    path = tmp_path / "short.params"
+    model.write_parameters(path, parameters)
+    with pytest.raises(model.ModelError, match="lacks"):
+        model.simulate(path, tmp_path / "dc.codes", 16, 0, dc=0.5)
