@@ -6,10 +6,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/dwa.sv
+MODEL_LOOP := model/loris_delta_rnm.sv model/loris_integrator.sv $(RTL)
+MODEL_BUILDS := build/model/loris_delta build/model/loris_replay build/model/loris_delta.vvp
+VERILATOR := verilator --binary --timing --quiet --build-jobs 1
 
-.PHONY: all setup logic reset sim track overload crossings plots test check clean
+.PHONY: all setup logic reset sim track overload crossings timing-samples plots test check clean
 
-all: build/rtl/dwa_cosim.vvp build/model/loris_delta.vvp build/gds/int1_caps.gds \
+all: build/rtl/dwa_cosim.vvp $(MODEL_BUILDS) build/gds/int1_caps.gds \
     build/flow/reports/sky130hd/dwa/base/6_power_typical.rpt
 
 include layout/layout.mk
@@ -24,8 +27,18 @@ build/rtl/dwa_cosim.vvp: rtl/dwa_cosim.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-# real-number model, run by the model and agree benches
-build/model/loris_delta.vvp: model/loris_delta_bench.sv model/loris_delta_rnm.sv model/loris_integrator.sv $(RTL)
+# real-number model, run by the model and track benches in Verilator
+# The Icarus build of the same bench checks Verilator's codes in the tests. Verilator's own make
+# runs one job, and never with -march=native, which gcc 12.2 miscompiles on some hosts.
+build/model/loris_delta: $(MODEL_LOOP) model/loris_delta_bench.sv
+	@mkdir -p $(@D)
+	$(VERILATOR) --top-module loris_delta_bench -Mdir $@.obj -o $(abspath $@) $^
+
+build/model/loris_replay: $(MODEL_LOOP) model/loris_replay_bench.sv
+	@mkdir -p $(@D)
+	$(VERILATOR) --top-module loris_replay_bench -Mdir $@.obj -o $(abspath $@) $^
+
+build/model/loris_delta.vvp: $(MODEL_LOOP) model/loris_delta_bench.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
@@ -82,3 +95,7 @@ check: all test
 
 clean:
 	rm -rf build
+
+# comparator timing over 30 mismatch samples at ss_cold, outside CI (about 90 CPU minutes)
+timing-samples: all
+	$(SIGNOFF) sim sweeps/loris_delta_sweeps.toml comparator_timing --corner ss_cold --samples 30 -j 3 --out build/sweeps/timing_samples

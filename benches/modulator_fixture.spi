@@ -21,6 +21,15 @@ rreset reset_src reset_n 50
 
 xdut vdd 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 t0 t1 t2 t3 t4 t5 t6 modulator
 
+* logic inputs, as in the thresholds bench
+ct0 t0 0 3f
+ct1 t1 0 3f
+ct2 t2 0 3f
+ct3 t3 0 3f
+ct4 t4 0 3f
+ct5 t5 0 3f
+ct6 t6 0 3f
+
 * averaging logic, the RTL in Icarus
 * The input bridge's 2.5 ns stands for the logic's worst clock-to-output path in the flow,
 * 2.45 ns at its slow corner with the 5% derate.

@@ -5,7 +5,8 @@ loris-delta tracking a DC input, 16 settling and 96 averaged codes
 .control
 set num_threads=1
 save v(phi1e) v(code0) v(code1) v(code2) v(vinp_src) v(vinn_src) v(supply) v(vrefp) v(vrefn)
-save v(xdut.v2p) v(xdut.v2n)
+save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+save v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6)
 tran 10n 44.15u
 let clock = v(phi1e)
 let code0 = v(code0)
@@ -13,14 +14,22 @@ let code1 = v(code1)
 let code2 = v(code2)
 let vin = v(vinp_src) - v(vinn_src)
 let supply = v(supply)
-write track.raw clock code0 code1 code2 vin supply
+let v1 = v(xdut.v1p) - v(xdut.v1n)
+let v2 = v(xdut.v2p) - v(xdut.v2n)
+let sel0 = v(sel0)
+let sel1 = v(sel1)
+let sel2 = v(sel2)
+let sel3 = v(sel3)
+let sel4 = v(sel4)
+let sel5 = v(sel5)
+let sel6 = v(sel6)
+write track.raw clock code0 code1 code2 vin supply v1 v2 sel0 sel1 sel2 sel3 sel4 sel5 sel6
 let vref_diff = v(vrefp) - v(vrefn)
 meas tran vref_pins avg vref_diff from=6.25u to=43.75u
 let vref_mv = 1000*vref_pins
 echo "vref_pins_mv = $&vref_mv"
 
 * second integrator's swing after reset
-let v2 = v(xdut.v2p) - v(xdut.v2n)
 meas tran v2_max max v2 from=2u
 meas tran v2_min min v2 from=2u
 meas tran v2p_high max v(xdut.v2p) from=2u

@@ -71,11 +71,17 @@ ladder taps while phi2 is high and take v2p and v2n as phi1 starts. The tap swit
 end of phi2, before the gates are let go, so each plate keeps about the charge that the alike v2
 switch leaves later, and the two cancel. The gates are held at vrefn while phi1 is low, which
 keeps the input pair off and the latch's common node near ground. A delay inside each
-comparator (220 kohm of res_high_po into 242 fF) ramps after phi1. A NOR with a low threshold on
-that ramp opens the v2 switches about 30 ns after phi1 at tt, and an inverter pair with a
-higher threshold fires the latch about 7 ns later. The fire edge also lifts both gates by about
-0.65 V through 15 fF, which turns the pair on. The latch holds its decision until the fire
-signal falls, about 240 ns after phi1, long after the logic reads it at 184.3 ns.
+comparator (about 265 kohm of res_high_po into 242 fF) ramps after phi1. A NOR with a low
+threshold on that ramp opens the v2 switches 34 ns after phi1 at tt (27.6 ns at ff_cold, the
+earliest), and an inverter pair with a higher threshold fires the latch 9 to 24 ns later over
+the corners and crossings. The first inverter of that pair has a 6 um nfet. At ss and -40 C its
+threshold falls to about 0.68 V while the NOR's stays near 0.63 V, and with a 2 um nfet the
+latch then fired only 2.6 ns after the switches opened, which 10 mV of mismatch between the two
+thresholds could undo. The long nfet raises the threshold and slows the fall of its output, so
+the gap is 9.1 ns at worst (ss at -40 C with passives low) and at least 9.9 ns over 30
+mismatch samples at ss_cold. The fire edge also lifts both gates by about 0.65 V through 15 fF,
+which turns the pair on. The latch holds its decision until the fire signal falls, a little
+after 240 ns from phi1, long after the logic reads it at 184.3 ns.
 
 The input pair is nfet_01v8 of 2 um2 (w = 4, l = 0.5), 3.4 mV between its two devices. The
 coupling, hold and boost capacitors pass about 0.65 of the signal to the gates, so the pair
@@ -149,14 +155,31 @@ the corner's devices set every parameter. The capacitors come from an .ac run of
 with every port held, each the mean of its two sides. A fixed-seed draw then moves every unit by
 3 sigma times a standard normal value, sigma being the PDK's MIM matching of 4.7e-3 over the
 root of the unit's area in um2 (0.043% for the 250 fF unit), so a capacitor of n units a side
-moves by the mean of its 2n draws. The noise sequences are seeded and sized from the benches
-that carry the noise, which makes them estimates: kT/C of the sampling and DAC capacitors on
-both phases, 4kT (Cs + DAC)/Cs^2 a cycle, OTA1's thermal floor and 1/f noise at the input, and
-OTA2's at v1. The bench also prints, unlocked, the peak with every threshold 0.25 LSB off its
-tap in alternating directions and the peak of the ideal loop, which has exact ratios, infinite
-gain and exact thresholds and no noise.
+moves by the mean of its 2n draws. The thresholds are taken against m (vrefp - vrefn)/7 at the
+pins (ideal_error1_lsb to ideal_error7_lsb), so the ladder's own errors reach the loop. The
+noise sequences are seeded and sized from the benches that carry the noise, which makes them
+estimates: kT/C of the sampling and DAC capacitors on both phases, 4kT (Cs + DAC)/Cs^2 a cycle,
+OTA1's thermal floor and 1/f noise at the input, and OTA2's at v1. We run eight fixed noise
+seeds over the 12 levels, and sndr_peak_db is the lowest seed's peak, with the mean, sigma and
+highest printed beside it, because one seed moves the peak by about 0.4 dB. The bench also
+prints, unlocked and on the first seed's noise, the peak with every threshold 0.25 LSB off its
+tap in alternating directions, and the peak of the ideal loop, which has exact ratios, infinite
+gain and exact thresholds and no noise. The model bench takes the corner's temperature from the
+sign-off and stops when it is missing.
 
-The agree bench (python3 -m loris.agree) runs the same block benches beside a track run at +50%
-of full scale, then the model without the unit draw and without noise, with vrefp - vrefn as
-the track run read it at the pins. Both streams go through the averager's window (16 settling
-codes, 96 weighted), and error_pct is the magnitude of the difference of the two means.
+The model runs in Verilator (build/model/loris_delta). Icarus gives exactly the same codes on
+the same bench, which a test checks on 4096 codes with noise, thresholds off their taps and a
+gain that changes with level, and Verilator runs a record of 33792 codes in about 0.1 s against
+Icarus's 11 s. The logic bench and the reset test stay in Icarus for its unknown values.
+
+At +50% of full scale the track bench (python3 -m loris.track) runs the model's block benches
+beside the whole modulator, then the model without the unit draw and without noise, with
+vrefp - vrefn as the track run read it at the pins. Both streams go through the averager's
+window (16 settling codes, 96 weighted), and agreement_pct is the magnitude of the difference
+of the two means. One code of the window moves the mean by (2/7)/2352 of full scale
+(0.0121%), so the agreement is also printed in those steps (agreement_steps). A step is too
+coarse to show the OTAs' finite gain, so the bench also replays the transistors' own cycles.
+Each of the 96 averaged cycles starts the model's two integrators from v1 and v2 as the
+transistor run holds them 150 ns into phi1, integrates once with that cycle's input and selects
+(read 100 ns after phi1e falls), and the predicted pair is compared with the transistors' next
+one. The mean and rms of those one-step errors, in mV, are printed for v1 and v2 without a row.

@@ -184,6 +184,29 @@ One threshold for the v2 switch and the fire edge
    Both first switched near 0.95 V on the delay's ramp. They switch near 0.75 V and 1 V now,
    about 7 ns apart.
 
+Latch firing 2.6 ns after the v2 switches at cold ss
+   The fire inverter's threshold on the delay's ramp drops from 0.78 V at tt to 0.68 V at ss
+   and -40 C, while the v2 switch gate's stays near 0.63 V. Only 40 to 50 mV lay between them,
+   so the latch fired 2.6 ns (ss, -40 C, passives low) and 3.5 ns (ss_cold) after the v2
+   switches opened. The fire inverter's nfet went from 2 um to 6 um long, which raises its
+   threshold and slows its output, and the gap is now 9.1 ns at worst. A fire inverter of
+   0.35 um pfet and 8 um nfet gave 11.6 to 30 ns but fired only 70 ns after phi1 at ss_hot, and
+   was not taken.
+
+v2 switches opening early at ff_cold
+   The same delay opened the v2 switches 23.4 ns after phi1 at ff_cold, inside OTA2's recovery
+   from the charge sharing. The delay resistor went from 240 um to 290 um, and the earliest
+   opening is now 27.6 ns.
+
+Common mode of the timing bench
+   The thresholds bench was recorded with v2 38 mV below vcm in phi1, so its common-mode shift
+   compared -38 with -88 mV. Without mismatch v2 sits only 2 to 19 mV off vcm, and over 30
+   mismatch samples at ss_cold its offset spans -67 to +22 mV, which is where the figure came
+   from. Releasing the CMFB node's precharge over 60 ns and precharging it through a small
+   nswitch left the settled offset alone. comparator_timing now reads the common mode in its
+   first bisection run and cancels it in the later runs, so the nominal sits within 1 mV of
+   vcm and the shifted runs 50 mV below and above it.
+
 Layout
 ------
 
@@ -268,6 +291,26 @@ Loop spurs read as an off-bin signal
    the stream as off its bin. It now judges the balance of the lobe's two side bins, which a
    sine off its bin tips by about 1.5 times the offset of bin k's power and a separate tone
    leaves alone.
+
+Model's first edge at time 0
+   Moved to Verilator, the model gave other codes than Icarus from the first one on. The bench
+   raised the clock at time 0, and the two simulators order that edge differently against the
+   loop's always blocks. The first edge now comes 1 ns later, and both give the same codes.
+
+Sine phase in one long expression
+   With the first edge moved, the codes agreed but the traced input differed in its last bits
+   (1e-14 V, and up to 5e-12 V on v2). Verilator takes signal_bin * n as an integer product and
+   treats the negative remainder of the settling cycles as unsigned inside the real expression.
+   The bench now reduces the phase to a whole index from 0 to record - 1 in a variable of its
+   own, and the traces agree to the last digit.
+
+Comment read as a pragma
+   A comment that began with the simulator's name stopped Verilator's build (BADVLTPRAGMA). It
+   was reworded.
+
+Parameters missing without a word
+   The model's loader checked only the OTA gain tables, so a parameter file without vref, a
+   threshold or a capacitor ran on zeros. It now stops on any of them missing.
 
 Bench pitfalls
 --------------

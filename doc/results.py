@@ -16,7 +16,7 @@ ARRAY = "int1_caps"
 TYPICAL = "tt"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"schematic": "schematic", "layout": "extracted layout", "configured": "configured netlist"}
-MODELS = {"model": "model", "agree": "model and transistors"}
+MODELS = {"model": "model", "track.agreement_pct": "model and transistors"}
 LOGIC = {"logic": "RTL", "reset": "RTL", "flow": "logic flow report"}
 COLUMNS = ["Row", "Description", "Limit", "Min", "Typ", "Max", "Unit", "Source", "Notes"]
 
@@ -152,11 +152,14 @@ def margin(row, value):
     return min(bars + ([row["max"] - value] if row.get("max") is not None else []), default=0)
 
 
-def source(bench, netlists, array):
+def source(figure, netlists, array):
+    """Where a figure comes from; MODELS takes a bench's name or one figure's."""
     words = " and ".join(NETLISTS[netlist] + " with extracted int1_caps" * (array and netlist == "schematic")
                          for netlist in sorted(netlists))
-    if bench in MODELS:
-        return f"{MODELS[bench]} ({words})"
+    bench = figure.split(".")[0]
+    model = MODELS.get(figure, MODELS.get(bench))
+    if model:
+        return f"{model} ({words})"
     return LOGIC.get(bench, words)
 
 
@@ -175,7 +178,7 @@ def line_of(config, row, found, array, pending):
         cells += [number(min(numbers)), "" if middle is None else number(middle), number(max(numbers))]
     else:
         cells += ["", "not run", ""]
-    cells += [escape(row.get("unit", "")), source(bench, {netlist for _, _, netlist in found}, array) if found else ""]
+    cells += [escape(row.get("unit", "")), source(row["figure"], {netlist for _, _, netlist in found}, array) if found else ""]
 
     notes = ["own row"] * row["own"] + ["stretch"] * bool(row.get("stretch"))
     if row.get("samples"):

@@ -11,6 +11,7 @@ BENCHES = ROOT / "benches"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 STATIC_GAIN = re.compile(r"^static gain\s+([-+0-9.eE]+)\s+dB at v[12]\s*=\s*([-+0-9.eE]+)\s+V")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+PARAMETER = re.compile(r"^\s*\.param\s", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -37,17 +38,35 @@ def expand(path):
     return lines
 
 
-def write_deck(bench, folder, header, netlist):
+def set_parameters(lines, parameters):
+    """The deck's own .param values replaced by those given; each must be defined in the deck."""
+    unused = set(parameters)
+    written = []
+    for line in lines:
+        if PARAMETER.match(line):
+            for name, value in parameters.items():
+                line, count = re.subn(rf"(?<![\w]){name}\s*=\s*[^\s]+", f"{name}={value}", line)
+                if count:
+                    unused.discard(name)
+        written.append(line)
+    if unused:
+        raise BenchError(f"no .param {', '.join(sorted(unused))} in the deck")
+    return written
+
+
+def write_deck(bench, folder, header, netlist, parameters=None):
     """The bench's deck behind the corner's header and the cells' netlist, as the sign-off runs it."""
     title, *body = expand(BENCHES / f"{bench}.sp")
+    if parameters:
+        body = set_parameters(body, parameters)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{bench}.sp"
     deck.write_text("\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n")
     return deck
 
 
-def start(bench, folder, header, netlist):
-    deck = write_deck(bench, folder, header, netlist)
+def start(bench, folder, header, netlist, parameters=None):
+    deck = write_deck(bench, folder, header, netlist, parameters)
     log = open(folder / f"{bench}.log", "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     return process, log

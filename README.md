@@ -149,21 +149,27 @@ which the IP does not use.
 | ota2_loop | ota2, cmfb in integrator2 | gain_db, pm_deg, cm_pm_deg, gain_change, gain_plus_db, gain_minus_db, noise_thermal_uv, noise_flicker_uv | four |
 | settle | integrator1 with its switches and gating | settle_ns, and for the model kick_ratio, slew_v_per_us, tau_ns, vref_pins_mv | four |
 | switches | tgate, nswitch, dac_gate with dac_switch | on-resistance over 0.3 to 1.5 V | four |
-| thresholds | quantizer driven by OTA2, its CMFB and Ci2 | error1_lsb to error7_lsb, cm_shift_lsb, decision_ns | four, and 30 samples at tt |
+| thresholds | quantizer driven by OTA2, its CMFB and Ci2, bisection only | error1_lsb to error7_lsb against the taps as sampled, ideal_error1_lsb to ideal_error7_lsb against the ideal ladder at the pins | four, and 30 samples at tt |
+| comparator_timing | the same drive, with its own bisection | decision_ns, cm_shift_lsb, open_ns and gap_ns (when the v2 switches open, and from there to the latch firing, each per comparator too), cm_nominal_mv, cm_shifted_mv | four |
 | dac_units | int1_caps, extracted | spread_pct | four |
 | startup | bias, 0.1 and 100 us supply ramps | settle_us | four |
-| track | whole modulator, 16 + 96 codes | error_pct, vref_pins_mv, v2_peak_v | tt at -50%, 0 and +50%, four at +50% |
+| track | whole modulator, 16 + 96 codes; at +50% also the model's block benches and the model on the same case | error_pct, vref_pins_mv, v2_peak_v, and at +50% agreement_pct, agreement_steps and the replay errors | tt at -50%, 0 and +50%, four at +50% |
 | power | whole modulator, 20 cycles after 10, plus the logic from the flow's report | analog_mw, logic_mw, total_mw | tt |
-| model | capacitors, ota1_loop, ota2_loop, settle and thresholds, then the real-number model over 12 input levels | sndr_peak_db, the unlocked peaks with thresholds at 0.25 LSB and of the ideal loop | four |
-| agree | the same block benches beside a track run at +50%, then the model | error_pct | four |
+| model | capacitors, ota1_loop, ota2_loop, settle and thresholds, then the real-number model over 12 input levels and 8 noise seeds | sndr_peak_db (lowest seed), its mean, sigma and highest, the unlocked peaks with thresholds at 0.25 LSB and of the ideal loop | four |
 | logic, reset | rtl/dwa.sv in Icarus | failures, checks, unknown_outputs | none |
 | flow | rtl/dwa.sv through OpenROAD-flow-scripts on sky130hd | route_violations, setup and hold slack at slow and fast, logic_power_mw | none |
 | overload (outside CI) | whole modulator, 100 codes at 1.1 of full scale, then +25% | error_pct 30 codes later | tt |
+| comparator_timing samples (outside CI) | comparator_timing over 30 mismatch samples | gap_ns, open_ns | ss_cold |
 
-The model and agree benches are commands that run their block benches on the sign-off's own
+The model and track benches are commands that write their decks behind the sign-off's own
 header and netlist of the corner, so the model always takes the extracted int1_caps and the
 corner's devices (doc/design.rst, Real-number model). capacitors (benches/capacitors.sp) runs
-only inside them. The flow bench reads the reports of flow/run.sh, which `make` runs first.
+only inside them. Benches share no results, so at +50% the track bench runs the model's block
+benches beside the whole modulator and then the model on the same case, and prints the
+agreement itself. It also replays the transistors' own cycles through the model's integrators:
+each cycle starts from the transistor run's v1 and v2 in phi1, takes its input and selects, and
+the model predicts the next pair. The model runs in Verilator, which gives exactly the codes of
+Icarus (a test compares the two) about a hundred times faster. The flow bench reads the reports of flow/run.sh, which `make` runs first.
 
 signoff/int1_caps.toml judges the drawn array alone (DRC, LVS, extraction and dac_unit_match),
 and the planted fault displaced_dac_strap must fail it. In signoff/loris_delta.toml the array
@@ -211,7 +217,7 @@ make setup check
 ```
 
 The project needs these tools on the PATH: ngspice 45 with d_cosim, Icarus Verilog 13 (iverilog
-and vvp), Magic, netgen and KLayout (for the drawn array), OpenROAD and Yosys with
+and vvp), Verilator 5.046 (for the model), Magic, netgen and KLayout (for the drawn array), OpenROAD and Yosys with
 OpenROAD-flow-scripts under $FLOW_HOME (for the logic), GNU make, patch, Python 3 with numpy,
 scipy, pytest and matplotlib (installed by `make setup`), the SKY130 PDK under $PDK_ROOT, and
 `signoff`, the sign-off command. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is
@@ -227,10 +233,11 @@ of figures not yet met and parts not yet built, which `make check` prints at its
 | `make sim BENCH=settle CORNER=ss_cold` | one bench at one corner |
 | `make track` | whole modulator at tt, +50% of full scale |
 | `make logic`, `make reset` | self-checking logic bench and the Icarus reset test |
-| `make test` | tests of the averager, the SNDR routine, the power total and the results table |
+| `make test` | tests of the averager, the SNDR routine, the model (known answers, Verilator against Icarus, replay), the track replay, the power total and the results table |
 | `make check` | `make` and `make test`, then `signoff run` on each configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the three crossings, written to doc/crossings.rst |
 | `make overload` | the overload run at tt |
+| `make timing-samples` | comparator_timing over 30 mismatch samples at ss_cold, outside CI |
 | `make layout-picture` | doc/layout.png from the generated GDS |
 
 ## Layout of the repository
@@ -243,7 +250,7 @@ of figures not yet met and parts not yet built, which `make check` prints at its
 | model/ | the real-number model of the loop in SystemVerilog and its bench |
 | flow/ | the logic's OpenROAD flow script, its configuration and constraints |
 | benches/ | ngspice decks, the logic benches, the modulator's fixture and the shared sources |
-| loris/ | measurements: the averager, the SNDR routine, the model and agree benches with their block-bench runner, and the power total |
+| loris/ | measurements: the averager, the SNDR routine, the model and track benches with their block-bench runner, and the power total |
 | tests/ | tests of the measurements (cases/ holds the generators of their synthetic track runs and code streams, which the tests run into a temporary folder) and the planted faults (faults/) |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |
 | sweeps/ | the configuration and script of the runs outside CI (crossings, overload) |
