@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed once before any design work, by reading and arithmetic, and fixed
 where a failing case was shown. A second reading of the architecture and the specification later
 added one case, and a reading of the first landed netlists beside track waveforms added cases 10
-to 17. Each case below has its severity, the fix that went in (or the reason for none), the test
+to 17. A reading of the signed-off design, its netlists, benches and model, added cases 18 to
+26. Each case below has its severity, the fix that went in (or the reason for none), the test
 or run that covers it, and where that stands. Figures are from the whole sign-off run named in
 the README's results, on the extracted int1_caps and the schematics of the other blocks, unless
 a case names another run.
@@ -190,8 +191,9 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
      - The bench carries OTA2, its CMFB, Ci2 and the bias alone, and tests all seven
        comparators in one run of seven cycles a bisection step.
      - CPU time of one sample at tt.
-     - Open. One sample takes about 2.6 CPU minutes at tt
-       (79 CPU minutes for 30), against the budget of 1, and it stands in the pending list.
+     - Held. With the timing runs moved to comparator_timing (case 26), one sample runs the
+       six bisection transients alone and takes 1.4 CPU minutes at tt, within the plan's
+       1.4 minutes.
    * - 17
      - The track run took 18 to 22 CPU minutes at tt, with 1020 MOSFETs (427 in the
        comparators, 336 in the DAC switches and gating) and a third of its time points in
@@ -203,3 +205,115 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
      - Partly held. The track run at tt with +50% takes
        8.5 CPU minutes (7.5 to 10.1 over the six runs of CI), under our target of 10 at tt
        and still over the budget of 5, so it stands in the pending list.
+   * - 18
+     - Inside each comparator the v2 switches opened only 2.6 ns (ss, -40 C, passives low) and
+       3.5 ns (ss_cold) before the latch fired, against 7.2 ns at tt. The order rested on two
+       gate thresholds on one RC ramp of about 15 mV/ns, and 10 mV of mismatch between them
+       is 0.6 ns sigma, while the 30 samples ran at tt only. A flipped order puts the latch's
+       kick on v2 under the comparators still deciding.
+     - costs margin
+     - The fire inverter's nfet is 6 um long instead of 2 um, which raises its threshold and
+       slows its output, and the delay resistor is 290 um instead of 240 um, so the switches
+       still open after OTA2 has restored v2 at ff_cold.
+     - comparator_timing at every corner prints open_ns and gap_ns, the smallest over the
+       comparators (own rows comparator_open, at least 25 ns, and comparator_gap, at least
+       3 ns). 30 mismatch samples at ss_cold once, outside CI (make timing-samples).
+     - Held. The smallest gap is 9.5 ns (ff_cold) and the
+       earliest opening 27.6 ns (ff_cold). At the crossings (signoff sim on the tree of
+       commit 9e815c2) the gap is 9.1 ns at worst (ss, -40 C, passives low) and the earliest
+       opening 29.4 ns (ff, 1.71 V, 85 C). Over 30 mismatch samples at ss_cold
+       (make timing-samples on the same tree) the smallest gap is 9.9 ns and the earliest
+       opening 41.0 ns. The last output is valid 67.9 ns after phi1 at worst (ss_hot).
+   * - 19
+     - Threshold errors were taken against the taps as sampled, so the ladder's own errors
+       (tap kick left at the end of phi2, poly mismatch) reached neither the figure nor the
+       model.
+     - costs margin (model optimistic by up to 0.02 LSB)
+     - thresholds also prints each threshold against m (vrefp - vrefn)/7 at the pins
+       (ideal_error1_lsb to ideal_error7_lsb), and the model takes those. The locked rows
+       keep the taps.
+     - thresholds at every corner, model.
+     - Held. Against the ideal ladder the nominal thresholds read within
+       0.0101 LSB at every corner, with the sign of a small ladder gain error (about
+       +0.01 LSB below the middle threshold and -0.01 LSB above it). Over 30 samples at tt
+       (signoff sim on the tree of commit 9e815c2) their 3-sigma bands lie within 0.202 LSB,
+       as against the taps.
+   * - 20
+     - The bisection read the comparators at 185.5 ns, after the logic registers at
+       184.3 ns, and the comparator outputs carried no load in the modulator's fixture.
+     - costs margin
+     - thresholds and comparator_timing read at 184.3 ns, and the fixture puts 3 fF on each
+       comparator output, as the thresholds bench does.
+     - thresholds, comparator_timing and track at every corner.
+     - Held. The nominal thresholds did not move at the fourth decimal, and the track run at
+       tt with +50% reads the same -0.0243% FS as before.
+   * - 21
+     - The stretch SNDR rested on one noise seed, while seeds 1 to 8 move the peak by about
+       0.4 dB sigma.
+     - costs margin (a stretch claim not shown)
+     - The model runs 8 fixed noise seeds over its 12 levels, and sndr_peak_db is the lowest
+       seed's peak, with the mean, sigma and highest beside it.
+     - model at every corner.
+     - Held on the row, missed on the stretch. The lowest seed's peak is
+       83.31 dB at ss_hot (seed 3, mean 84.02, sigma 0.42, highest 84.49 dB) and 83.73 dB at
+       tt, so the 84 dB stretch is missed there and stays printed as a miss. ss_cold reads
+       85.13 dB and ff_cold 84.39 dB.
+   * - 22
+     - The agreement figure moves in steps of (2/7)/2352 = 0.0121% FS, one code of the
+       triangle window, so a model with infinite OTA gain, or with the gain error's sign
+       flipped, still reads zero or one step.
+     - costs margin (the row checks the capacitor ratio and the references, not the model)
+     - At +50% the track bench prints the agreement in window steps as well, and replays the
+       transistors' own cycles through the model's integrators: each cycle starts from the
+       transistor run's v1 and v2 in phi1 and predicts the next pair.
+     - track at +50% at every corner (agreement_pct, agreement_steps, replay_v1_mean_mv,
+       replay_v1_rms_mv, replay_v2_mean_mv, replay_v2_rms_mv).
+     - Held. The agreement is one or two window steps at every corner
+       (0.0121 to 0.0243% FS). The one-step replay errors are 0.034 to 0.055 mV mean and
+       0.072 to 0.095 mV rms on v1, and 0.066 to 0.117 mV mean and 0.071 to 0.118 mV rms on
+       v2, against steps of 18 to 54 mV on v1 and up to about 0.2 V on v2 a cycle.
+   * - 23
+     - The model's noise and integrator code had no known-answer test. With the root of OSR
+       dropped from the white-noise level the peak rose by almost 3 dB and every test passed,
+       and the ideal-loop test accepted 93.5 +- 2.5 dB.
+     - costs margin (a factor of 2 goes unseen)
+     - Known-answer tests: white noise through the ideal loop against its analytic SNR, one
+       integration step with a constant 1/A against the charge balance, settling against
+       its closed form, the unit draw's spread of 3 sigma over the root of 2n, the kT/C
+       level, and the ideal loop pinned within 0.5 dB.
+     - tests/test_model_answers.py and tests/test_model.py.
+     - Held. Each slip was applied to a copy and failed its test: the root of OSR dropped,
+       2kT for 4kT, the node error's sign or its old-output term, the slewing time without
+       its tau, the kick dropped, the root of n for the root of 2n, and an LSB of vref/8.
+   * - 24
+     - Without SIGNOFF_TEMP the model took 27 C, 0.77 dB of kT/C short at 85 C.
+     - costs margin
+     - The model bench stops when the temperature is missing.
+     - tests/test_model.py.
+     - Held.
+   * - 25
+     - The thresholds bench held v2 about 38 mV below vcm in phi1, so its common-mode shift
+       compared -38 with -88 mV, beyond the loop's -68 mV.
+     - costs margin
+     - comparator_timing reads v2's common mode in its first bisection run and cancels it in
+       the later runs, then moves it 50 mV below and 50 mV above vcm. Without mismatch the
+       offset was only 2 to 19 mV, and over 30 samples at ss_cold it spans -67 to +22 mV,
+       which is where the recorded figure came from.
+     - comparator_timing at every corner (row threshold_common_mode, at most 0.05 LSB).
+     - Held. The nominal common mode sits within 0.006 mV of vcm, and the shifted
+       runs at -50.02 to -49.98 mV and +49.94 to +50.07 mV. The largest shift is 0.0086 LSB
+       (ss_cold), at the bisection's resolution of 0.0078 LSB, and at most 0.024 LSB over the
+       30 samples at ss_cold.
+   * - 26
+     - The whole sign-off took 309 to 337 CPU minutes (47 to 55 minutes on 8 cores). The
+       agree bench repeated a whole-modulator run at every corner, every thresholds sample
+       also ran the decision-time and common-mode runs, and the model ran 26 records in
+       Icarus at every corner and again under the planted fault.
+     - costs margin (CI time)
+     - The agreement moved into track at +50%, thresholds split from comparator_timing, and
+       the model runs in Verilator, which gives the same codes as Icarus.
+     - CPU and wall time of the whole clean-clone CI run.
+     - Held. The clean-clone CI run of commit 3a632da took 28.9 minutes on 8 cores and
+       187 CPU minutes, build and tests included, against 30 minutes and 200. Every locked
+       row, corner, sample and fault ran, with 32768-code records and 12 input levels in the
+       model.

@@ -53,7 +53,7 @@ def replay_cycles(path, first=averager.SETTLING_CODES):
     return np.column_stack([x[now], v1[now], v2[now], select[now]]), v1[following], v2[following]
 
 
-def agreement(folder, header, netlist, logs, track_log, mean_transistors, applied):
+def agreement(folder, header, logs, track_log, mean_transistors, applied):
     """The model on the same case as the transistors, and its one-step replay of their codes."""
     vref = 1e-3 * blocks.figures(track_log, "track", ["vref_pins_mv"])["vref_pins_mv"]
 
@@ -104,7 +104,7 @@ def main():
     print(f"applied_mv = {1e3 * applied:.4f}")
     print(f"error_pct = {round(error, 6) + 0.0:.4f}")
     if compared:
-        agreement(folder, header, netlist, logs, track_log, mean, applied)
+        agreement(folder, header, logs, track_log, mean, applied)
     print(f"cpu_min = {model.cpu_minutes():.2f}")
 
 
