@@ -30,26 +30,20 @@ def replay_cycles(path, first=averager.SETTLING_CODES):
     if missing:
         raise averager.TrackError(f"{path}: no vector {', '.join(missing)}")
     time = waves["time"]
-    edges = averager.falling_edges(time, waves["clock"])
-    edges = edges[edges + averager.SAMPLE_DELAY <= time[-1]]
-    if len(edges) < first + 2:
-        raise averager.TrackError(f"{path}: {len(edges)} cycles, {first + 2} needed for the replay")
-    hold = edges - HOLD_BEFORE_EDGE
-    registered = edges + averager.SAMPLE_DELAY
+    registered = averager.sampling_instants(time, waves["clock"])
+    if len(registered) < first + 2:
+        raise averager.TrackError(f"{path}: {len(registered)} cycles, {first + 2} needed for the replay")
+    hold = registered - averager.SAMPLE_DELAY - HOLD_BEFORE_EDGE
 
+    # the selects are read as the code is, bit k for unit k
     supply = float(np.median(waves["supply"]))
-    select = np.zeros(len(edges), dtype=int)
-    for unit in range(7):
-        level = np.interp(registered, time, waves[f"sel{unit}"])
-        if np.any(np.abs(level - 0.5 * supply) < 0.25 * supply):
-            raise averager.TrackError(f"select {unit} is between levels at a sampling instant")
-        select += (level > 0.5 * supply).astype(int) << unit
+    select = averager.codes_per_cycle(time, waves["clock"], [waves[f"sel{unit}"] for unit in range(7)], supply)
 
     x = np.interp(registered, time, waves["vin"])
     v1 = np.interp(hold, time, waves["v1"])
     v2 = np.interp(hold, time, waves["v2"])
-    now = slice(first, len(edges) - 1)
-    following = slice(first + 1, len(edges))
+    now = slice(first, len(registered) - 1)
+    following = slice(first + 1, len(registered))
     return np.column_stack([x[now], v1[now], v2[now], select[now]]), v1[following], v2[following]
 
 
