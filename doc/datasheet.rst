@@ -130,26 +130,27 @@ estimated wire loads. The int1_caps sign-off simulates the extracted array with 
 switches and gating beside it, as schematics. Rows of the
 real-number model come from the model with its parameters taken from the block testbenches at
 each corner, and the agreement row compares the model with the transistors of the whole
-modulator at +50% of full scale.
+modulator at +50% of full scale, both run by the track testbench on the same corner.
 
 Some figures are estimates. ngspice's devices are silent in a transient, so OTA1's noise at the
 modulator input comes from a .noise analysis of OTA1 in its phi2 configuration (Design notes,
 section Noise estimate), and the model's noise sequences are sized from such estimates. The
 model's unit mismatch is one fixed-seed draw at 3 sigma of the PDK's MIM matching (Design
-notes, section Real-number model), and its SNDR is only as good as those inputs.
+notes, section Real-number model). Its SNDR is the lowest peak over eight fixed noise seeds,
+and it is only as good as those inputs.
 
 Plots
 -----
 
 .. figure:: spectrum.png
 
-   Output spectrum of the real-number model at tt at its peak input level, made by doc/plots.py
-   from the |run|.
+   Output spectrum of the real-number model at tt at its peak input level, on the noise seed
+   whose peak is lowest, made by doc/plots.py from the |run|.
 
 .. figure:: sndr_levels.png
 
-   SNDR of the real-number model against input level at tt and at its worst corner, with the
-   specification's limit, made by doc/plots.py from the |run|.
+   SNDR of the real-number model against input level at tt and at its worst corner, each on its
+   lowest noise seed, with the specification's limit, made by doc/plots.py from the |run|.
 
 .. figure:: ota1_loop.png
 

@@ -70,10 +70,10 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
      - agreement
      - A ladder of 100 kohm or more (10 uA at most) with about 2 pF on each used tap. The
        model will take vrefp - vrefn at the pins.
-     - track at ff_cold at +50% prints vrefp - vrefn at the pins (vref_pins_mv). agree is
-       not built yet.
-     - Ladder part held. The references read 999.75 mV at the pins at ff_cold, so the
-       ladder's 9.5 uA costs 0.025% FS. The agreement row is pending until the model exists.
+     - track at +50% prints vrefp - vrefn at the pins (vref_pins_mv) and hands it to the
+       model for the agreement row.
+     - Held. The references read 999.75 mV at the pins at ff_cold, so the ladder's 9.5 uA
+       costs 0.025% FS, and the model agrees within 0.024% FS at every corner.
    * - 6
      - OTA1 settling at ss_hot. High poly cuts the bias's gm and high MIM adds load, so tau
        grows to about 20 ns and the 0.1% settling reaches 150 ns.
@@ -101,8 +101,9 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
        also report its SNDR with every threshold at its limit.
      - .noise of OTA1 with its phi2 load, and the model at ss_hot with thresholds at the
        limit.
-     - The bench exists and reports. Referred to the modulator input (case 13) the noise is
-       above its budget. The model is not built yet.
+     - Held on the row. Referred to the modulator input (case 13) OTA1's noise is above its
+       budget, and the model, which carries it, reads 83.3 dB at ss_hot on its lowest noise
+       seed and 83.5 dB with every threshold at its limit.
    * - 9
      - OTA1's gain falls over its output swing, so the first integrator's leak x/A(v1) is
        not linear and makes third-order distortion near -72 dB while every row passes
@@ -114,8 +115,8 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
        sine below 6.6 kHz.
      - ota1_loop at every corner, row ota1_gain_change of the project's own configuration
        (at most 1.2e-4).
-     - Held on the transistors. gain_change is at most 8.9e-5 (ss_hot). The model's part is
-       pending until the model exists.
+     - Held. gain_change is at most 8.9e-5 (ss_hot), and the model takes 1/A over the
+       output level from ota1_loop's static gain lines on a 5.23 kHz sine.
    * - 10
      - integrator2_frame instantiated ota2 with ibias as a local net, and integrator2 added
        the real one, so an unbiased OTA2 copy loaded v2, the summing nodes, the CMFB node and
@@ -139,10 +140,11 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
        quantizer from OTA2, its CMFB and Ci2 holding v2 as in phi1, with all four phases.
      - thresholds at every corner (rows threshold1_nominal to threshold7_nominal and
        threshold_common_mode, at most 0.05 LSB for 50 mV), and the 30-sample run.
-     - Held. Nominal errors are within 0.018 LSB at every corner and the shift for 50 mV is
-       0.023 LSB at most (ss_cold). Over 30 fixed-seed samples at tt (mismatch of the
-       comparators, OTA2, its CMFB and the bias) the thresholds lie within 0.136 to 0.201 LSB
-       at 3 sigma, worst threshold 4, so the 0.15 LSB stretch row holds for threshold 2 only.
+     - Held. Nominal errors are within 0.013 LSB at every corner and the shift for 50 mV
+       either side of vcm is 0.0086 LSB at most (ss_cold, comparator_timing). Over 30
+       fixed-seed samples at tt (mismatch of the comparators, OTA2, its CMFB and the bias)
+       the 3-sigma bands lie within 0.126 to 0.202 LSB, worst threshold 4, so the 0.15 LSB
+       stretch rows hold for thresholds 2 and 5 only.
    * - 12
      - OTA2's ceiling keeps its pmos sources below vdd, and v2 reached 1.26 V differential at
        ss_cold with +75% of full scale. No bench measured OTA2's gain over its swing.
@@ -180,9 +182,10 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
      - costs margin
      - The v2 switches open no earlier than about 25 ns after phi1 rises, and the latch fires
        after them.
-     - thresholds at ss_hot with OTA2 holding v2 (row comparator_decision prints when the
-       last output is valid).
-     - Held. The last output is valid 29 to 52 ns after phi1 (ss_hot slowest), well before
+     - comparator_timing at every corner with OTA2 holding v2 (rows comparator_open and
+       comparator_decision).
+     - Held. The v2 switches open 27.6 ns after phi1 at the earliest (ff_cold), and the
+       last output is valid 38.9 to 67.9 ns after phi1 (ss_hot slowest), well before
        the logic reads it at 184 ns. The first budget's 20 ns decision time assumed a latch
        that fires at once, and is replaced by this ordering.
    * - 16
@@ -313,7 +316,9 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
      - The agreement moved into track at +50%, thresholds split from comparator_timing, and
        the model runs in Verilator, which gives the same codes as Icarus.
      - CPU and wall time of the whole clean-clone CI run.
-     - Held. The clean-clone CI run of commit 3a632da took 28.9 minutes on 8 cores and
-       187 CPU minutes, build and tests included, against 30 minutes and 200. Every locked
-       row, corner, sample and fault ran, with 32768-code records and 12 input levels in the
-       model.
+     - Partly held. The clean-clone CI run of commit 3a632da took 28.9 minutes on 8 cores
+       and 187 CPU minutes, build and tests included, against 30 minutes and 200, and the run
+       of commit 09e0641, with the same benches and figures, 31.2 minutes and 204 CPU
+       minutes. Every locked row, corner, sample and fault ran, with 32768-code records and
+       12 input levels in the model. Down from 309 to 337 CPU minutes, it stands in the
+       pending list while a run can still miss the aim.

@@ -24,9 +24,10 @@ vinn ──►│ integrator1  ├───►│ integrator2  ├───►�
 
 ## Results
 
-Figures are from the whole sign-off run that `.ci/run` made in a fresh clone of commit e9b0807
-with an empty HOME, on 2026-12-23 (20:28 to 21:23 UTC). Both configurations ended SIGNOFF PASS.
-The first integrator's capacitors are the extracted layout wherever they appear, and every other
+Figures are from the whole sign-off run that `.ci/run` made in a fresh clone of commit 09e0641
+with an empty HOME, on 2026-12-24 (04:08 to 04:40 UTC). int1_caps ended SIGNOFF PASS and
+loris_delta SIGNOFF OPEN, with only the decimator's rows open, which are not built yet. The
+first integrator's capacitors are the extracted layout wherever they appear, and every other
 block is its schematic with estimated wire loads. The table gives the worst corner of each row.
 doc/datasheet.rst has minimum, typical and maximum over the corners, the source of every figure,
 and the plots.
@@ -38,27 +39,35 @@ and the plots.
 | OTA1, OTA2 common-mode phase margin | at least 45 deg | 86.0, 72.4 deg | ss_cold, ff_cold |
 | First integrator settling to 0.1% | at most 150 ns | 117.5 ns | ss_cold |
 | Thresholds 1 to 7, 3 sigma of 30 samples | within 0.25 LSB | 0.202 LSB (threshold 4) | tt |
-| Thresholds, stretch | within 0.15 LSB | met by threshold 2 only | tt |
+| Thresholds, stretch | within 0.15 LSB | met by thresholds 2 and 5 only | tt |
 | DAC unit spread, extracted array | at most 0.1% | 0.0071% | ff_cold |
 | Tracking at -50%, 0 and +50% | within 0.3% FS | -0.024% FS | tt |
-| Tracking at +50% | within 0.3% FS | -0.024% FS | tt |
-| Model peak SNDR | at least 80 dB, stretch 84 dB | 84.3 dB | ss_hot |
-| Model against transistors at +50% | at most 0.1% FS | 0.024% FS | tt |
+| Tracking at +50% | within 0.3% FS | -0.024% FS | tt, ff_cold |
+| Model peak SNDR, lowest of 8 noise seeds | at least 80 dB, stretch 84 dB | 83.3 dB (stretch missed at ss_hot and tt) | ss_hot |
+| Model against transistors at +50% | at most 0.1% FS | 0.024% FS | tt, ff_cold |
 | Power from supply and references, with the logic | at most 1.3 mW | 0.718 mW | tt |
 | Bias start-up, 0.1 and 100 us ramps | at most 5 us | 0.173 us | ss_hot |
 | Logic bench, reset test | no failure, 10,000 checks, no unknown output | 0 of 28,922, 0 | RTL |
 | Logic flow, routing and slack with 5% derate | no violation, slack at least 0 | 0, setup 8.55 ns, hold 0.37 ns | slow, fast |
+| Decimator rows | | not built (pending) | |
 | int1_caps DRC, LVS, extraction | zero errors, match | clean, matched | |
 | Planted faults | each caught | all four | |
 
 The power is 0.688 mW of analog circuit from the transistors and 0.030 mW of logic from the
-flow's report at the typical corner. The model's peak lies at -1 to -1.5 dBFS on a 5.23 kHz
-sine. With every threshold 0.25 LSB off its tap it reads 83.5 dB at worst, and the ideal loop
-reads 94.4 dB, so OTA1's noise (pending) is what costs most. The model and the transistors
-agree within 0.012 to 0.024% FS, one or two steps of the weighted mean. Our own rows all hold
-(OTA1 and OTA2 1/A change 8.9e-5 and 5.8e-4, nominal thresholds within 0.018 LSB, threshold
-shift 0.023 LSB for 50 mV of common mode, last comparator decision 51.7 ns after phi1, every
-phi2 switch at most 773 ohm).
+flow's report at the typical corner. The model's peak lies at -1 dBFS on a 5.23 kHz sine at
+every corner. It is the lowest of eight fixed noise seeds, whose peaks have a sigma of 0.29 to
+0.44 dB (mean 84.0 dB at ss_hot, 84.3 dB at tt), so the 84 dB stretch is missed at ss_hot and
+tt and met at ss_cold (85.1 dB) and ff_cold (84.4 dB). With every threshold 0.25 LSB off its
+tap it reads 83.5 dB at worst, and the ideal loop reads 94.4 dB, so OTA1's noise (pending) is
+what costs most. The model and the transistors agree within one or two steps of the weighted
+mean (0.012 to 0.024% FS), and when the model's integrators replay the transistors' own cycles
+their one-step errors are at most 0.055 mV mean and 0.095 mV rms on v1, and 0.117 mV mean and
+0.118 mV rms on v2. Our own rows all hold: OTA1 and OTA2 1/A change 8.9e-5 and 5.8e-4, nominal
+thresholds within 0.013 LSB of the taps and 0.0101 LSB of the ideal ladder, threshold shift
+0.0086 LSB for v2's common mode 50 mV either side of vcm, last comparator decision 67.9 ns after
+phi1, v2 switches opening 27.6 ns after phi1 at the earliest and the latch firing 9.5 ns after
+them at the least, and every phi2 switch at most 773 ohm. Over 30 mismatch samples at ss_cold
+(outside CI, `make timing-samples` on the tree of commit 9e815c2) the smallest gap is 9.9 ns.
 
 The references measured at the pins read 999.75 to 999.79 mV in the track runs, so the ladder's
 current costs less than 0.03% of full scale. v2's largest excursion in the +50% track runs is
@@ -177,32 +186,39 @@ has its layout key, so every bench that instantiates it simulates the extracted 
 
 ## CPU time
 
-The time of one ngspice run of each block bench at tt, on one thread, comes from the CI run of
-commit 19762ef, where eight simulations shared the machine. The model and agree benches print
-their own CPU time with every simulation that they start (cpu_min), here from `make sim` at tt
-on the tree of commit e9b0807 with the two benches running side by side. The whole CI run of
-e9b0807 took 55 minutes on 8 cores and 309 CPU minutes, 15 of those minutes in the planted
-faults, which rerun the model at every corner.
+The whole CI run of commit 09e0641 (build, tests and both configurations) took 31.2 minutes on
+8 cores and 204 CPU minutes, against our aim of 30 minutes and 200 CPU minutes. The run before
+it, of commit 3a632da with the same benches and the same figures, took 28.9 minutes and
+187 CPU minutes, so the aim is met in one run and missed by about 4% in the other (pending
+list). The model and track benches print
+their own CPU time with every simulation that they start (cpu_min), here from that run, where
+eight simulations and their block benches shared the machine, so they read higher than a run
+alone. The other figures are of one ngspice run at tt on one thread: thresholds and
+comparator_timing timed on their own (signoff sim on the tree of commit 9e815c2), the rest from
+the CI run of commit 19762ef, whose decks they still are.
 
 | Bench | CPU time at tt | Budget |
 |---|---|---|
 | ota1_loop | 17 s | 1 min |
 | ota2_loop | 34 s | 1 min |
 | settle | 18 s | 1 min |
-| thresholds, one sample | 2.6 min | 1 min |
-| dac_units | 9 s | 0.5 min |
+| thresholds, one sample | 1.4 min | 1.4 min |
+| comparator_timing | 2.9 min | 2.6 min |
+| dac_units | 9 s | 0.2 min |
 | switches | 1 s | |
-| startup, 0.1 and 100 us ramps | 0.5 s, 2 s | 0.5 min |
-| track, whole modulator | 8.5 min (+50%), 7.5 to 10.1 min over the six runs | 5 min |
+| startup, 0.1 and 100 us ramps | 0.5 s, 2 s | 0.1 min |
+| track at -50% and 0, whole modulator | 10.7, 10.6 min | |
+| track at +50%, with the model's block benches and the model | 14.8 min (10.4 min run alone), 14.5 to 18.5 min over the corners | 10 min |
 | power, whole modulator, 30 cycles | 3.1 min | 1.5 min |
+| model, block benches and 110 model runs of 33792 codes | 4.4 min (2.7 min run alone), 3.7 to 4.5 min over the corners | 4 min |
 | overload (outside CI), 226 codes | 14 min | |
+| comparator_timing, 30 samples at ss_cold (outside CI) | 93 min | |
 | logic, reset | 0.3 s, 0.01 s | |
-| model, block benches and 26 model runs of 32768 codes | 10.9 min | 4 min |
-| agree, block benches, a track run and the model | 15.4 min | 8 min |
 | flow, OpenROAD-flow-scripts on 2 cores (in `make`) | about 2 min | |
 
-The track, power, thresholds, model and agree runs miss their budgets and stand in the pending
-list.
+The power, comparator_timing and +50% track runs miss their budgets and stand in the pending
+list. The model meets its budget when run alone and misses it by up to 0.5 minutes when the
+whole sign-off shares the machine, which the pending list holds too.
 
 ## Running it
 
