@@ -222,8 +222,8 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
        comparators (own rows comparator_open, at least 25 ns, and comparator_gap, at least
        3 ns). 30 mismatch samples at ss_cold once, outside CI (make timing-samples).
      - Held. The smallest gap is 9.5 ns (ff_cold) and the
-       earliest opening 27.6 ns (ff_cold). At the crossings (signoff sim on the tree of
-       commit 9e815c2) the gap is 9.1 ns at worst (ss, -40 C, passives low) and the earliest
+       earliest opening 27.6 ns (ff_cold). At the crossings (Crossings page, run on
+       commit 24ed222) the gap is 9.1 ns at worst (ss, -40 C, passives low) and the earliest
        opening 29.4 ns (ff, 1.71 V, 85 C). Over 30 mismatch samples at ss_cold
        (make timing-samples on the same tree) the smallest gap is 9.9 ns and the earliest
        opening 41.0 ns. The last output is valid 67.9 ns after phi1 at worst (ss_hot).
