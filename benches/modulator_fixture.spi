@@ -19,7 +19,7 @@ rinn vinn_src vinn 500
 vreset reset_src 0 pwl(0 0 {reset_cycles*period + 300n} 0 {reset_cycles*period + 300n + edge} {vdd})
 rreset reset_src reset_n 50
 
-xdut vdd 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 t0 t1 t2 t3 t4 t5 t6 modulator
+xdut vdd 0 vinp vinn vrefp vrefn vcm lp phi1 phi1e phi2 phi2e sel0 sel1 sel2 sel3 sel4 sel5 sel6 t0 t1 t2 t3 t4 t5 t6 modulator
 
 * logic inputs, as in the thresholds bench
 ct0 t0 0 3f

@@ -29,7 +29,7 @@ vsel4 sel4 0 0
 vsel5 sel5 0 0
 vsel6 sel6 0 0
 
-xbias vdd 0 ibias1 ibias2 bias
+xbias vdd 0 lp ibias1 ibias2 bias
 
 * second OTA's bias input
 xload2 ibias2 ibias2 vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74

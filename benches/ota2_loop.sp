@@ -29,7 +29,7 @@ vsel4 sel4 0 0
 vsel5 sel5 0 0
 vsel6 sel6 0 0
 
-xbias vdd 0 ibias1 ibias2 bias
+xbias vdd 0 lp ibias1 ibias2 bias
 
 * first OTA's bias input
 xload1 ibias1 ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
@@ -54,7 +54,7 @@ xdrive vdd 0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 phi2
 + dac_drive
 
 * next stage
-xquant vdd 0 outp outn vrefp vrefn phi1 phi2 t0 t1 t2 t3 t4 t5 t6 quantizer
+xquant vdd 0 outp outn vrefp vrefn phi1 phi2 lp t0 t1 t2 t3 t4 t5 t6 quantizer
 ct0 t0 0 3f
 ct1 t1 0 3f
 ct2 t2 0 3f

@@ -12,7 +12,7 @@
 * away from vcm.
 
 * bias
-xbias vdd 0 ibias1 ibias2 bias
+xbias vdd 0 lp ibias1 ibias2 bias
 xload1 ibias1 ibias1 vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 
 * phase inverses, as in integrator2
@@ -91,7 +91,7 @@ vprime_bar prime_bar_src 0 pwl(0 0 {force_off} 0 {force_off + edge} {vdd})
 rprime_bar prime_bar_src prime_bar 50
 xprime cmfb vbcm prime prime_bar vdd 0 tgate
 
-xquant vdd 0 outp outn vrefp vrefn phi1 phi2 t0 t1 t2 t3 t4 t5 t6 quantizer
+xquant vdd 0 outp outn vrefp vrefn phi1 phi2 lp t0 t1 t2 t3 t4 t5 t6 quantizer
 
 * logic inputs
 ct0 t0 0 3f

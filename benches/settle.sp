@@ -84,7 +84,7 @@ rsel5 sel5_src sel5 50
 vsel6 sel6_src 0 pwl(0 0 {4*period + 188n} 0 {4*period + 188n + edge} {vdd})
 rsel6 sel6_src sel6 50
 
-xbias vdd 0 ibias1 ibias2 bias
+xbias vdd 0 lp ibias1 ibias2 bias
 xint1 vdd 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 phi2e
 + gate_high_p0 gate_low_p0 gate_high_n0 gate_low_n0 gate_high_p1 gate_low_p1 gate_high_n1 gate_low_n1
 + gate_high_p2 gate_low_p2 gate_high_n2 gate_low_n2 gate_high_p3 gate_low_p3 gate_high_n3 gate_low_n3

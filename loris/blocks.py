@@ -12,6 +12,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 STATIC_GAIN = re.compile(r"^static gain\s+([-+0-9.eE]+)\s+dB at v[12]\s*=\s*([-+0-9.eE]+)\s+V")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 PARAMETER = re.compile(r"^\s*\.param\s", re.IGNORECASE)
+SPEED = re.compile(r"^\s*\.param\s.*(?<![\w])lp\s*=", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -55,8 +56,14 @@ def set_parameters(lines, parameters):
 
 
 def write_deck(bench, folder, header, netlist, parameters=None):
-    """The bench's deck behind the corner's header and the cells' netlist, as the sign-off runs it."""
+    """The bench's deck behind the corner's header and the cells' netlist, as the sign-off runs it.
+
+    A deck with a speed pin runs at the corner's speed, SIGNOFF_LP, where the sign-off sets it.
+    """
     title, *body = expand(BENCHES / f"{bench}.sp")
+    parameters = dict(parameters or {})
+    if os.environ.get("SIGNOFF_LP") and any(SPEED.match(line) for line in body):
+        parameters.setdefault("lp", os.environ["SIGNOFF_LP"])
     if parameters:
         body = set_parameters(body, parameters)
     folder.mkdir(parents=True, exist_ok=True)

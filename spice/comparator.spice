@@ -1,6 +1,6 @@
 * Comparator: switched-capacitor reference subtraction before a StrongARM latch
 
-.subckt comparator vdd vss inp inn refp refn vrefn phi1 phi1b phi2 phi2b out
+.subckt comparator vdd vss inp inn refp refn vrefn phi1 phi1b phi2 phi2b lp out
 
 * bottom plates, taps in phi2, v2 at the start of phi1
 * The tap switches open before the gates are let go, so each plate keeps the charge that its
