@@ -10,7 +10,7 @@ MODEL_LOOP := model/loris_delta_rnm.sv model/loris_integrator.sv $(RTL)
 MODEL_BUILDS := build/model/loris_delta build/model/loris_replay build/model/loris_delta.vvp
 VERILATOR := verilator --binary --timing --quiet --build-jobs 1
 
-.PHONY: all setup logic reset sim track overload crossings timing-samples plots test check clean
+.PHONY: all setup logic reset sim track overload crossings timing-samples threshold-samples-5k plots test check clean
 
 all: build/rtl/dwa_cosim.vvp $(MODEL_BUILDS) build/gds/int1_caps.gds \
     build/flow/reports/sky130hd/dwa/base/6_power_typical.rpt
@@ -57,11 +57,14 @@ logic: build/rtl/dwa_tb.vvp
 reset: build/rtl/dwa_reset_tb.vvp
 	vvp -n $< | grep -v '\$$finish called'
 
-# one bench at one corner, for example make sim BENCH=settle CORNER=ss_cold
+# one bench at one corner, for example make sim BENCH=settle CORNER=ss_cold SPEED=5k
 CORNER ?= tt
+SPEED ?= 20k
+$(if $(filter-out 20k 5k,$(SPEED)),$(error SPEED is 20k or 5k, not $(SPEED)))
+SPEED_CONFIG = $(if $(filter 5k,$(SPEED)),signoff/loris_delta_5k.toml,signoff/loris_delta.toml)
 sim: all
-	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt]" >&2; exit 2; }
-	$(SIGNOFF) sim signoff/loris_delta.toml $(BENCH) --corner $(CORNER)
+	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt] [SPEED=20k|5k]" >&2; exit 2; }
+	$(SIGNOFF) sim $(SPEED_CONFIG) $(BENCH) --corner $(CORNER)
 
 # whole modulator at tt with +50% of full scale
 track: all
@@ -99,3 +102,7 @@ clean:
 # comparator timing over 30 mismatch samples at ss_cold, outside CI (about 90 CPU minutes)
 timing-samples: all
 	$(SIGNOFF) sim sweeps/loris_delta_sweeps.toml comparator_timing --corner ss_cold --samples 30 -j 3 --out build/sweeps/timing_samples
+
+# thresholds over 30 mismatch samples at the 5 kHz speed and tt, outside CI
+threshold-samples-5k: all
+	$(SIGNOFF) sim sweeps/loris_delta_5k_sweeps.toml thresholds --corner tt --samples 30 -j 3 --out build/sweeps/threshold_samples_5k

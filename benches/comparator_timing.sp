@@ -13,7 +13,19 @@ loris-delta comparator timing and common-mode shift with OTA2 holding v2
 .control
 set num_threads=1
 let period = tperiod
-let stop_time = 7*period + 190n
+let stop_time = 7*period + tread + 6n
+
+* settings of each speed
+* At 5 kHz a 4 ns step limit with trtol=1 gives the thresholds of a 0.25 ns run within 0.0002 LSB
+* in a sixth of its time. With the default trtol the solver steps across the latch's firing edge
+* and the thresholds scatter by up to 0.2 LSB. A reset drops the option, so it is set before each
+* tran.
+let max_step = 0.5n
+let tolerance = 7
+if period > 1u
+  let max_step = 4n
+  let tolerance = 1
+end
 
 * results, kept in the constant plot
 * Each tran opens a new plot, so results are copied into these vectors before the next run.
@@ -43,9 +55,9 @@ let step = 0
 let value = 0
 
 * nominal bisection
-* As in the thresholds bench: m +- 0.5 LSB, six halvings, outputs read at 184.3 ns and the
-* threshold taken as v2 at 150 ns. OTA2 and its CMFB leave v2's common mode several mV off
-* vcm, so the first run measures it and the later runs move the cm parameter to cancel it. The
+* As in the thresholds bench, m +- 0.5 LSB and six halvings, with outputs read where phi1e falls
+* and the threshold taken as v2 late in phi1. OTA2 and its CMFB leave v2's common mode several mV
+* off vcm, so the first run measures it and the later runs move the cm parameter to cancel it. The
 * common-mode runs below then start from v2 at vcm.
 let k = 0
 while k < 7
@@ -64,11 +76,12 @@ while step < 6
     let k = k + 1
   end
   reset
-  tran 0.5n $&stop_time
+  option trtol=$&tolerance
+  tran $&max_step $&stop_time
   let k = 0
   while k < 7
-    let read_time = (k + 1)*period + 184.3n
-    let hold_time = (k + 1)*period + 150n
+    let read_time = (k + 1)*period + tread
+    let hold_time = (k + 1)*period + thold
     meas tran decided find v(t$&k) at=$&read_time
     meas tran supply_now find v(vdd) at=$&read_time
     meas tran v2p_now find v(outp) at=$&hold_time
@@ -116,13 +129,14 @@ while k < 7
   let k = k + 1
 end
 reset
-tran 0.5n $&stop_time
+option trtol=$&tolerance
+tran $&max_step $&stop_time
 meas tran supply_run find v(vdd) at=100n
 let half = supply_run / 2
 let k = 0
 while k < 7
   let start = (k + 1)*period - 10n
-  let finish = (k + 1)*period + 180n
+  let finish = (k + 1)*period + tread
   set comparator = "$&k"
   let valid = (v(t{$comparator}) + v(xquant.xcomp{$comparator}.twin) + abs(v(t{$comparator}) - v(xquant.xcomp{$comparator}.twin))) / 2
   meas tran clock_rise when v(phi1)=$&half rise=1 from=$&start to=$&finish
@@ -155,11 +169,12 @@ while side < 2
       let k = k + 1
     end
     reset
-    tran 0.5n $&stop_time
+    option trtol=$&tolerance
+    tran $&max_step $&stop_time
     let k = 0
     while k < 7
-      let read_time = (k + 1)*period + 184.3n
-      let hold_time = (k + 1)*period + 150n
+      let read_time = (k + 1)*period + tread
+      let hold_time = (k + 1)*period + thold
       meas tran decided find v(t$&k) at=$&read_time
       meas tran supply_now find v(vdd) at=$&read_time
       meas tran v2p_now find v(outp) at=$&hold_time

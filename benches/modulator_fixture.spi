@@ -1,11 +1,10 @@
-* modulator in its bench: references, clocks, input and the averaging logic in d_cosim
+* modulator in its bench: input, reset and the averaging logic in d_cosim
+* The deck brings its own supply, references, speed pin and clocks, from sources.spi or written out.
 
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 .include ../spice/quantizer.spice
 .include ../spice/modulator.spice
-
-.include sources.spi
 
 .param vin=0.5 reset_cycles=4 vstep=0 step_time=1m
 

@@ -6,10 +6,14 @@ loris-delta first OTA in its integrator: loop gains, static gain and noise
 .include sources.spi
 
 .param cycles=8
-.csparam hold1={(cycles-1)*period + 180n}
-.csparam hold2={(cycles-1)*period + 375n}
+* The operating points are read near the end of each phase of the last cycle, 7.3125 ns before
+* phi1 and 7.625 ns before phi2 falls (180 and 375 ns into the cycle at the 20 kHz speed).
+.csparam hold1={(cycles-1)*period + phi1_fall - 7.3125n}
+.csparam hold2={(cycles-1)*period + phi2_fall - 7.625n}
 .csparam stop={cycles*period}
 .csparam supply={vdd}
+* signal band, the clock over 128: 20 kHz, or 5 kHz with lp high
+.csparam band_edge={1/(128*period)}
 
 * .noise needs the default solver
 .options sparse
@@ -310,7 +314,7 @@ end
 * closed-loop noise bandwidth 1/(4 tau) folds into 0 to fs/2, and the band keeps 1/OSR of it.
 * Flicker noise lies in the band already and is integrated there.
 *   noise_thermal = 2 sqrt(S/(4 tau)/OSR), tau = 1/(2 pi fc), fc the phi2 loop crossover, OSR 64
-*   noise_flicker = 2 sqrt(integral from 1 Hz to 20 kHz of (input density - S))
+*   noise_flicker = 2 sqrt(integral from 1 Hz to the band edge of (input density - S))
 * S is the least input density from 100 kHz to 100 MHz, above the flicker corner.
 alter vshift_p dc = $shift_p2
 alter vshift_n dc = $shift_n2
@@ -320,15 +324,15 @@ noise v(ota_outp, ota_outn) vnoise dec 10 100k 100meg
 setplot previous
 let value = vecmin(inoise_spectrum)
 set floor = "$&value"
-noise v(ota_outp, ota_outn) vnoise dec 10 1 20k
+noise v(ota_outp, ota_outn) vnoise dec 10 1 $&band_edge
 set band = "$&inoise_total"
 alter vnoise acmag = 0
 let tau = 1/(2*pi*$fc2*1e6)
 let noise_thermal_uv = 1e6*2*sqrt($floor^2/(4*tau)/64)
-let noise_flicker_uv = 1e6*2*sqrt($band^2 - $floor^2*(20k - 1))
+let noise_flicker_uv = 1e6*2*sqrt($band^2 - $floor^2*($&band_edge - 1))
 let floor_nv = 1e9*$floor
 let band_uv = 1e6*$band
-echo "OTA1 input: white floor $&floor_nv nV/rtHz, 1 Hz to 20 kHz unsampled $&band_uv uV rms, tau $&tau s"
+echo "OTA1 input: white floor $&floor_nv nV/rtHz, 1 Hz to the band edge unsampled $&band_uv uV rms, tau $&tau s"
 
 * worse phase
 let gain_db = $gain1

@@ -1,9 +1,12 @@
 loris-delta recovery from overload, 100 codes at 1.1 of full scale, then +25%
 
+.include sources.spi
 .include modulator_fixture.spi
 
 * The step lands as phi1 of cycle 100 starts, so the averager drops 130 codes.
 .param vin=1.1 vstep=-0.85 step_time={100*period}
+
+.options klu
 
 .control
 set num_threads=1

@@ -5,7 +5,14 @@
 
 .param cm=0
 .param level1=-0.4286 level2=-0.2857 level3=-0.1429 level4=0 level5=0.1429 level6=0.2857 level7=0.4286
+
+* read times in each cycle
+* The outputs are read where phi1e falls and the logic registers them. v2 is read as OTA2 holds
+* it late in phi1, 150 ns into the cycle at 20 kHz, long after the v2 switches have opened.
+.param read_time={phi1e_fall} hold_time={phi1e_fall - 34.3n}
 .csparam tperiod={period}
+.csparam tread={read_time}
+.csparam thold={hold_time}
 
 * Cycle 0 starts from the operating point with v2 forced. Cycles 1 to 7 each test one
 * comparator, in order, at the level that the phi2 before them set, with v2's common mode cm
@@ -50,23 +57,25 @@ cw_outn outn 0 50f
 * setting v2 in phi2
 * Early in phi2 the summing nodes are held at vrefn and the outputs at the wanted level, which
 * charges Ci2 as the loop's integration would. The summing nodes are let go first, then the
-* outputs, and OTA2 holds v2 in feedback for the last 90 ns of phi2 and through phi1.
-.param force_on=200n sum_off=285n force_off=290n
+* outputs, and OTA2 holds v2 in feedback for the last 90 ns of phi2 and through phi1. The level
+* source steps just after phi1 falls, once every comparator has decided.
+.param level_change={phi1_fall + 3n}
+.param force_on={phi2_rise + 5n} sum_off={phi2_fall - 97.5n} force_off={phi2_fall - 92.5n}
 vsetp setp_src 0 pwl(0 {0.9 + cm + level1/2}
-+ {period + 100n} {0.9 + cm + level1/2} {period + 101n} {0.9 + cm + level2/2}
-+ {2*period + 100n} {0.9 + cm + level2/2} {2*period + 101n} {0.9 + cm + level3/2}
-+ {3*period + 100n} {0.9 + cm + level3/2} {3*period + 101n} {0.9 + cm + level4/2}
-+ {4*period + 100n} {0.9 + cm + level4/2} {4*period + 101n} {0.9 + cm + level5/2}
-+ {5*period + 100n} {0.9 + cm + level5/2} {5*period + 101n} {0.9 + cm + level6/2}
-+ {6*period + 100n} {0.9 + cm + level6/2} {6*period + 101n} {0.9 + cm + level7/2})
++ {period + level_change} {0.9 + cm + level1/2} {period + level_change + 1n} {0.9 + cm + level2/2}
++ {2*period + level_change} {0.9 + cm + level2/2} {2*period + level_change + 1n} {0.9 + cm + level3/2}
++ {3*period + level_change} {0.9 + cm + level3/2} {3*period + level_change + 1n} {0.9 + cm + level4/2}
++ {4*period + level_change} {0.9 + cm + level4/2} {4*period + level_change + 1n} {0.9 + cm + level5/2}
++ {5*period + level_change} {0.9 + cm + level5/2} {5*period + level_change + 1n} {0.9 + cm + level6/2}
++ {6*period + level_change} {0.9 + cm + level6/2} {6*period + level_change + 1n} {0.9 + cm + level7/2})
 rsetp setp_src setp 50
 vsetn setn_src 0 pwl(0 {0.9 + cm - level1/2}
-+ {period + 100n} {0.9 + cm - level1/2} {period + 101n} {0.9 + cm - level2/2}
-+ {2*period + 100n} {0.9 + cm - level2/2} {2*period + 101n} {0.9 + cm - level3/2}
-+ {3*period + 100n} {0.9 + cm - level3/2} {3*period + 101n} {0.9 + cm - level4/2}
-+ {4*period + 100n} {0.9 + cm - level4/2} {4*period + 101n} {0.9 + cm - level5/2}
-+ {5*period + 100n} {0.9 + cm - level5/2} {5*period + 101n} {0.9 + cm - level6/2}
-+ {6*period + 100n} {0.9 + cm - level6/2} {6*period + 101n} {0.9 + cm - level7/2})
++ {period + level_change} {0.9 + cm - level1/2} {period + level_change + 1n} {0.9 + cm - level2/2}
++ {2*period + level_change} {0.9 + cm - level2/2} {2*period + level_change + 1n} {0.9 + cm - level3/2}
++ {3*period + level_change} {0.9 + cm - level3/2} {3*period + level_change + 1n} {0.9 + cm - level4/2}
++ {4*period + level_change} {0.9 + cm - level4/2} {4*period + level_change + 1n} {0.9 + cm - level5/2}
++ {5*period + level_change} {0.9 + cm - level5/2} {5*period + level_change + 1n} {0.9 + cm - level6/2}
++ {6*period + level_change} {0.9 + cm - level6/2} {6*period + level_change + 1n} {0.9 + cm - level7/2})
 rsetn setn_src setn 50
 
 * force windows, the first from the operating point

@@ -4,10 +4,19 @@ loris-delta first integrator settling after a full-scale DAC step
 .include ota_sampler2.spi
 .include ../spice/modulator.spice
 
-.param period=390.625n edge=1.25n long=1u cmfb_start=0.65
-.csparam step_start={4*period + 195.3n}
-.csparam step_end={4*period + 195.3n + long - 5n}
-.csparam stop={4*period + 195.3n + long}
+* speed and phases under the names of benches/sources.spi
+* The phases keep their gaps in ns at both speeds: phi1 falls 8 ns before half the period,
+* phi1e 3 ns before phi1, phi2 rises at half the period and falls 8 ns before its end, phi2e
+* 3 ns before phi2. With lp high the clock is 640 kHz and the bias a quarter.
+.param lp=0 edge=1.25n cmfb_start=0.65
+.param period={390.625n*(1 + 3*lp)}
+.param phi1_fall={period/2 - 8n} phi1e_fall={period/2 - 11n}
+.param phi2_rise={period/2} phi2_fall={period - 8n} phi2e_fall={period - 11n}
+* phi2 of the step cycle stays high for long, which is the phase and more at both speeds
+.param long={1u*(1 + 3*lp)}
+.csparam step_start={4*period + phi2_rise}
+.csparam step_end={4*period + phi2_rise + long - 5n}
+.csparam stop={4*period + phi2_rise + long}
 .csparam half={vdd/2}
 .csparam tperiod={period}
 
@@ -28,6 +37,10 @@ vcm_src vcm_src 0 0.9
 rcm vcm_src vcm 10
 ccm vcm 0 1n
 
+* speed, a static pin
+vlp lp_src 0 {lp*vdd}
+rlp lp_src lp 50
+
 * input at zero
 vinp_src vinp_src 0 0.9
 rinp vinp_src vinp 500
@@ -37,51 +50,53 @@ rinn vinn_src vinn 500
 * clocks
 * Four warm-up cycles run at the normal timing, then phi2 of the step cycle stays high until
 * the end, so its last nanoseconds give the final value.
-vphi1 phi1_src 0 pwl(0 0 {edge} {vdd} {187.3n} {vdd} {187.3n + edge} 0
-+ {period} 0 {period + edge} {vdd} {period + 187.3n} {vdd}
-+ {period + 187.3n + edge} 0 {2*period} 0 {2*period + edge} {vdd}
-+ {2*period + 187.3n} {vdd} {2*period + 187.3n + edge} 0 {3*period} 0
-+ {3*period + edge} {vdd} {3*period + 187.3n} {vdd} {3*period + 187.3n + edge} 0
-+ {4*period} 0 {4*period + edge} {vdd} {4*period + 187.3n} {vdd}
-+ {4*period + 187.3n + edge} 0)
+vphi1 phi1_src 0 pwl(0 0 {edge} {vdd} {phi1_fall} {vdd} {phi1_fall + edge} 0
++ {period} 0 {period + edge} {vdd} {period + phi1_fall} {vdd}
++ {period + phi1_fall + edge} 0 {2*period} 0 {2*period + edge} {vdd}
++ {2*period + phi1_fall} {vdd} {2*period + phi1_fall + edge} 0 {3*period} 0
++ {3*period + edge} {vdd} {3*period + phi1_fall} {vdd} {3*period + phi1_fall + edge} 0
++ {4*period} 0 {4*period + edge} {vdd} {4*period + phi1_fall} {vdd}
++ {4*period + phi1_fall + edge} 0)
 rphi1 phi1_src phi1 50
-vphi1e phi1e_src 0 pwl(0 0 {edge} {vdd} {184.3n} {vdd} {184.3n + edge} 0
-+ {period} 0 {period + edge} {vdd} {period + 184.3n} {vdd}
-+ {period + 184.3n + edge} 0 {2*period} 0 {2*period + edge} {vdd}
-+ {2*period + 184.3n} {vdd} {2*period + 184.3n + edge} 0 {3*period} 0
-+ {3*period + edge} {vdd} {3*period + 184.3n} {vdd} {3*period + 184.3n + edge} 0
-+ {4*period} 0 {4*period + edge} {vdd} {4*period + 184.3n} {vdd}
-+ {4*period + 184.3n + edge} 0)
+vphi1e phi1e_src 0 pwl(0 0 {edge} {vdd} {phi1e_fall} {vdd} {phi1e_fall + edge} 0
++ {period} 0 {period + edge} {vdd} {period + phi1e_fall} {vdd}
++ {period + phi1e_fall + edge} 0 {2*period} 0 {2*period + edge} {vdd}
++ {2*period + phi1e_fall} {vdd} {2*period + phi1e_fall + edge} 0 {3*period} 0
++ {3*period + edge} {vdd} {3*period + phi1e_fall} {vdd} {3*period + phi1e_fall + edge} 0
++ {4*period} 0 {4*period + edge} {vdd} {4*period + phi1e_fall} {vdd}
++ {4*period + phi1e_fall + edge} 0)
 rphi1e phi1e_src phi1e 50
-vphi2 phi2_src 0 pwl(0 0 {195.3n} 0 {195.3n + edge} {vdd} {382.6n} {vdd} {382.6n + edge} 0
-+ {period + 195.3n} 0 {period + 195.3n + edge} {vdd} {period + 382.6n} {vdd}
-+ {period + 382.6n + edge} 0 {2*period + 195.3n} 0 {2*period + 195.3n + edge} {vdd}
-+ {2*period + 382.6n} {vdd} {2*period + 382.6n + edge} 0 {3*period + 195.3n} 0
-+ {3*period + 195.3n + edge} {vdd} {3*period + 382.6n} {vdd} {3*period + 382.6n + edge} 0
-+ {4*period + 195.3n} 0 {4*period + 195.3n + edge} {vdd})
+vphi2 phi2_src 0 pwl(0 0 {phi2_rise} 0 {phi2_rise + edge} {vdd} {phi2_fall} {vdd} {phi2_fall + edge} 0
++ {period + phi2_rise} 0 {period + phi2_rise + edge} {vdd} {period + phi2_fall} {vdd}
++ {period + phi2_fall + edge} 0 {2*period + phi2_rise} 0 {2*period + phi2_rise + edge} {vdd}
++ {2*period + phi2_fall} {vdd} {2*period + phi2_fall + edge} 0 {3*period + phi2_rise} 0
++ {3*period + phi2_rise + edge} {vdd} {3*period + phi2_fall} {vdd} {3*period + phi2_fall + edge} 0
++ {4*period + phi2_rise} 0 {4*period + phi2_rise + edge} {vdd})
 rphi2 phi2_src phi2 50
-vphi2e phi2e_src 0 pwl(0 0 {195.3n} 0 {195.3n + edge} {vdd} {379.6n} {vdd} {379.6n + edge} 0
-+ {period + 195.3n} 0 {period + 195.3n + edge} {vdd} {period + 379.6n} {vdd}
-+ {period + 379.6n + edge} 0 {2*period + 195.3n} 0 {2*period + 195.3n + edge} {vdd}
-+ {2*period + 379.6n} {vdd} {2*period + 379.6n + edge} 0 {3*period + 195.3n} 0
-+ {3*period + 195.3n + edge} {vdd} {3*period + 379.6n} {vdd} {3*period + 379.6n + edge} 0
-+ {4*period + 195.3n} 0 {4*period + 195.3n + edge} {vdd})
+vphi2e phi2e_src 0 pwl(0 0 {phi2_rise} 0 {phi2_rise + edge} {vdd} {phi2e_fall} {vdd} {phi2e_fall + edge} 0
++ {period + phi2_rise} 0 {period + phi2_rise + edge} {vdd} {period + phi2e_fall} {vdd}
++ {period + phi2e_fall + edge} 0 {2*period + phi2_rise} 0 {2*period + phi2_rise + edge} {vdd}
++ {2*period + phi2e_fall} {vdd} {2*period + phi2e_fall + edge} 0 {3*period + phi2_rise} 0
++ {3*period + phi2_rise + edge} {vdd} {3*period + phi2e_fall} {vdd} {3*period + phi2e_fall + edge} 0
++ {4*period + phi2_rise} 0 {4*period + phi2_rise + edge} {vdd})
 rphi2e phi2e_src phi2e 50
 
 * DAC selects
 * Three and four units alternate through the warm-up, so v1 stays within 36 mV of zero, and
-* all seven are high for the step. They change 4 ns after phi1e falls.
+* all seven are high for the step. They change 3.6875 ns after phi1e falls (188 ns into the
+* cycle at the 20 kHz speed).
+.param sel_change={phi1e_fall + 3.6875n}
 vsel0 sel0 0 {vdd}
 vsel1 sel1 0 {vdd}
 vsel2 sel2 0 {vdd}
-vsel3 sel3_src 0 pwl(0 0 {period + 188n} 0 {period + 188n + edge} {vdd} {2*period + 188n} {vdd}
-+ {2*period + 188n + edge} 0 {3*period + 188n} 0 {3*period + 188n + edge} {vdd})
+vsel3 sel3_src 0 pwl(0 0 {period + sel_change} 0 {period + sel_change + edge} {vdd} {2*period + sel_change} {vdd}
++ {2*period + sel_change + edge} 0 {3*period + sel_change} 0 {3*period + sel_change + edge} {vdd})
 rsel3 sel3_src sel3 50
-vsel4 sel4_src 0 pwl(0 0 {4*period + 188n} 0 {4*period + 188n + edge} {vdd})
+vsel4 sel4_src 0 pwl(0 0 {4*period + sel_change} 0 {4*period + sel_change + edge} {vdd})
 rsel4 sel4_src sel4 50
-vsel5 sel5_src 0 pwl(0 0 {4*period + 188n} 0 {4*period + 188n + edge} {vdd})
+vsel5 sel5_src 0 pwl(0 0 {4*period + sel_change} 0 {4*period + sel_change + edge} {vdd})
 rsel5 sel5_src sel5 50
-vsel6 sel6_src 0 pwl(0 0 {4*period + 188n} 0 {4*period + 188n + edge} {vdd})
+vsel6 sel6_src 0 pwl(0 0 {4*period + sel_change} 0 {4*period + sel_change + edge} {vdd})
 rsel6 sel6_src sel6 50
 
 xbias vdd 0 lp ibias1 ibias2 bias
@@ -171,6 +186,8 @@ let step_mv = 1000*step
 * kick, slew and closing time constant, for the model
 * The DAC plates switch faster than OTA1 answers, so v1 first jumps through Ci1 the wrong way
 * (by about 1.3 steps), then slews back and settles. The slew is read after the jump's peak.
+* The jump peaks about 1.75 ns after the DAC gates switch at both speeds, so its window stays
+* 5 ns long.
 let early = (time ge $&step_start) * (time le $&step_start + 5n)
 let away = -(vod - initial)*step/abs(step)
 let kick_ratio = vecmax(away*early)/abs(step)

@@ -8,7 +8,19 @@ loris-delta quantizer thresholds with OTA2 holding v2
 .control
 set num_threads=1
 let period = tperiod
-let stop_time = 7*period + 190n
+let stop_time = 7*period + tread + 6n
+
+* settings of each speed
+* At 5 kHz a 4 ns step limit with trtol=1 gives the thresholds of a 0.25 ns run within 0.0002 LSB
+* in a sixth of its time. With the default trtol the solver steps across the latch's firing edge
+* and the thresholds scatter by up to 0.2 LSB. A reset drops the option, so it is set before each
+* tran.
+let max_step = 0.5n
+let tolerance = 7
+if period > 1u
+  let max_step = 4n
+  let tolerance = 1
+end
 
 * results, kept in the constant plot
 * Each tran opens a new plot, so results are copied into these vectors before the next run.
@@ -28,10 +40,10 @@ let step = 0
 let value = 0
 
 * bisection
-* The bracket is m +- 0.5 LSB, twice the limit, and six halvings leave 0.008 LSB. A threshold
-* outside the bracket reads as its edge, which fails the row as it should. The level sets v2
-* in phi2, and the threshold is v2 as OTA2 holds it in phi1, 150 ns after the cycle starts.
-* The outputs are read at 184.3 ns, where phi1e falls and the logic registers them.
+* The bracket is m +- 0.5 LSB, twice the 20 kHz limit and wide enough for the mismatch samples
+* at either speed, and six halvings leave 0.008 LSB. A threshold outside the bracket reads as its edge, which fails the row as it should. The level
+* sets v2 in phi2, and the threshold is v2 as OTA2 holds it late in phi1. The outputs are read
+* where phi1e falls and the logic registers them.
 let k = 0
 while k < 7
   let low[k] = (k - 3.5) / 7
@@ -49,11 +61,12 @@ while step < 6
     let k = k + 1
   end
   reset
-  tran 0.5n $&stop_time
+  option trtol=$&tolerance
+  tran $&max_step $&stop_time
   let k = 0
   while k < 7
-    let read_time = (k + 1)*period + 184.3n
-    let hold_time = (k + 1)*period + 150n
+    let read_time = (k + 1)*period + tread
+    let hold_time = (k + 1)*period + thold
     meas tran decided find v(t$&k) at=$&read_time
     meas tran supply_now find v(vdd) at=$&read_time
     meas tran v2p_now find v(outp) at=$&hold_time

@@ -1,4 +1,4 @@
-"""Writes doc/spectrum.png, doc/sndr_levels.png and doc/ota1_loop.png from a sign-off run."""
+"""Writes doc/spectrum.png, doc/sndr_levels.png and doc/ota1_loop.png from a sign-off run of both speeds."""
 
 import argparse
 import sys
@@ -18,7 +18,9 @@ from loris import spectrum  # noqa: E402
 CLOCK = 2.56e6
 TYPICAL = "tt"
 LIMITS = ROOT / "signoff" / "loris_delta.limits.toml"
+SLOW_LIMITS = ROOT / "signoff" / "loris_delta_5k.limits.toml"
 RUN = ROOT / "build" / "signoff" / "loris_delta" / "spec"
+SLOW_RUN = ROOT / "build" / "signoff" / "loris_delta_5k" / "spec"
 SIZE = (6, 4)
 DPI = 100
 LEVELS_HEADER = ["level_dbfs", "sndr_db", "snr_db"]
@@ -51,16 +53,16 @@ def settings(path):
     return values
 
 
-def model_limits():
+def model_limits(path):
     """Corners of the model's SNDR row and its lower limit."""
-    with open(need(LIMITS), "rb") as stream:
+    with open(need(path), "rb") as stream:
         limits = tomllib.load(stream)
     rows = [row for row in limits.get("spec", []) if row.get("name") == "model_sndr"]
     if not rows:
-        raise PlotError(f"{shown(LIMITS)} has no model_sndr row")
+        raise PlotError(f"{shown(path)} has no model_sndr row")
     corners = rows[0].get("corners", [corner["name"] for corner in limits.get("corner", [])])
     if TYPICAL not in corners:
-        raise PlotError(f"{shown(LIMITS)}: model_sndr is not judged at {TYPICAL}")
+        raise PlotError(f"{shown(path)}: model_sndr is not judged at {TYPICAL}")
     return corners, rows[0].get("min")
 
 
@@ -183,32 +185,42 @@ def plot_loop(frequency, gain, phase, png):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="plots", description="datasheet plots from a sign-off run")
-    parser.add_argument("--run", type=Path, default=RUN, help="the run's spec folder")
+    parser.add_argument("--run", type=Path, default=RUN, help="the 20 kHz run's spec folder")
+    parser.add_argument("--slow-run", type=Path, default=SLOW_RUN, help="the 5 kHz run's spec folder")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the PNG files")
     arguments = parser.parse_args(argv[1:])
     model = arguments.run / "model"
+    slow_model = arguments.slow_run / "model"
     loop = arguments.run / "ota1_loop" / TYPICAL
 
     # Every input is read before the first plot is written, so a missing one leaves no partial set.
     try:
-        corners, limit = model_limits()
+        corners, limit = model_limits(LIMITS)
+        slow_corners, slow_limit = model_limits(SLOW_LIMITS)
+        if slow_limit != limit:
+            raise PlotError(f"the model_sndr limits differ, {limit} and {slow_limit} dB, and the plot has one line")
         result, level = read_peak(model / TYPICAL)
-        levels = {corner: read_levels(model / corner / "levels.csv") for corner in corners}
+        speeds = {"20 kHz": (model, {corner: read_levels(model / corner / "levels.csv") for corner in corners}),
+                  "5 kHz": (slow_model, {corner: read_levels(slow_model / corner / "levels.csv")
+                                         for corner in slow_corners})}
         frequency, gain, phase = read_loop(loop / "ota1_loop_gain.txt")
     except (OSError, ValueError) as problem:
         print(f"plots: {problem}", file=sys.stderr)
         return 1
 
-    worst = min(corners, key=lambda corner: levels[corner][:, 1].max())
-    curves = [(f"{corner}{' (worst)' if corner == worst else ''}, peak {levels[corner][:, 1].max():.1f} dB",
-               levels[corner]) for corner in dict.fromkeys([TYPICAL, worst])]
+    curves, folders = [], []
+    for speed, (folder, levels) in speeds.items():
+        worst = min(levels, key=lambda corner: levels[corner][:, 1].max())
+        for corner in dict.fromkeys([TYPICAL, worst]):
+            curves.append((f"{speed}, {corner}{' (worst)' if corner == worst else ''}, "
+                           f"peak {levels[corner][:, 1].max():.1f} dB", levels[corner]))
+            folders.append(str(shown(folder / corner)))
 
     arguments.out.mkdir(parents=True, exist_ok=True)
     plot_spectrum(result, level, arguments.out / "spectrum.png")
     print(f"{shown(arguments.out / 'spectrum.png')}: {shown(model / TYPICAL)}")
     plot_levels(curves, limit, arguments.out / "sndr_levels.png")
-    folders = ", ".join(str(shown(model / corner)) for corner in dict.fromkeys([TYPICAL, worst]))
-    print(f"{shown(arguments.out / 'sndr_levels.png')}: {folders}")
+    print(f"{shown(arguments.out / 'sndr_levels.png')}: {', '.join(folders)}")
     plot_loop(frequency, gain, phase, arguments.out / "ota1_loop.png")
     print(f"{shown(arguments.out / 'ota1_loop.png')}: {shown(loop)}")
     return 0

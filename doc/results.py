@@ -12,13 +12,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODULATOR = "loris_delta"
+SLOW = "loris_delta_5k"
 ARRAY = "int1_caps"
+SPEEDS = {MODULATOR: "20 kHz", SLOW: "5 kHz", ARRAY: "20 kHz"}
 TYPICAL = "tt"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"schematic": "schematic", "layout": "extracted layout", "configured": "configured netlist"}
 MODELS = {"model": "model", "track.agreement_pct": "model and transistors"}
 LOGIC = {"logic": "RTL", "reset": "RTL", "flow": "logic flow report"}
-COLUMNS = ["Row", "Description", "Limit", "Min", "Typ", "Max", "Unit", "Source", "Notes"]
+COLUMNS = ["Row", "Description", "Limit at 20 kHz", "Min", "Typ", "Max", "Limit at 5 kHz", "Min", "Typ", "Max",
+           "Unit", "Source", "Notes"]
 
 
 class ResultsError(ValueError):
@@ -47,18 +50,22 @@ def load_toml(path):
 
 
 def configuration(path):
-    """Rows of a sign-off configuration, the specification's first, and its benches."""
+    """Rows of a sign-off configuration, the specification's first, and its benches, its includes' too."""
     own = load_toml(path)
-    rows = []
+    rows, benches = [], []
     for include in [own.get("include", [])] if isinstance(own.get("include"), str) else own.get("include", []):
-        rows += [dict(entry, own=False) for entry in load_toml(ROOT / include).get("spec", [])]
+        included = load_toml(ROOT / include)
+        locked = include.endswith(".limits.toml")
+        rows += [dict(entry, own=not locked) for entry in included.get("spec", [])]
+        benches += included.get("bench", [])
     rows += [dict(entry, own=True) for entry in own.get("spec", [])]
+    benches += own.get("bench", [])
 
     # A stretch row without words of its own takes those of the first row on its figure.
     for row in rows:
         if not row.get("about"):
             row["about"] = next((other["about"] for other in rows if other.get("about") and other["figure"] == row["figure"]), "")
-    return own.get("name", path.stem), rows, {bench["name"]: bench for bench in own.get("bench", [])}
+    return own.get("name", path.stem), rows, {bench["name"]: bench for bench in benches}
 
 
 def subcircuits(path, found):
@@ -163,23 +170,22 @@ def source(figure, netlists, array):
     return LOGIC.get(bench, words)
 
 
-def line_of(config, row, found, array, pending):
-    bench = row["figure"].split(".")[0]
-    cells = [f"``{row['name']}``" + f" ({config})" * (config != MODULATOR), escape(row["about"]), limit(row)]
-    if found:
-        numbers = [value for _, value, _ in found]
-        typical = [value for corner, value, _ in found if corner == TYPICAL]
+def figures_of(row, found):
+    """Min, typical and max of a row's values, or 'not run'."""
+    if not found:
+        return ["", "not run", ""]
+    numbers = [value for _, value, _ in found]
+    typical = [value for corner, value, _ in found if corner == TYPICAL]
 
-        # A 3sigma row holds mean - 3 sigma and mean + 3 sigma at tt, so their midpoint is the mean.
-        if row.get("statistic", "worst") != "worst":
-            middle = statistics.fmean(typical) if typical else None
-        else:
-            middle = min(typical, key=lambda value: margin(row, value)) if typical else None
-        cells += [number(min(numbers)), "" if middle is None else number(middle), number(max(numbers))]
+    # A 3sigma row holds mean - 3 sigma and mean + 3 sigma at tt, so their midpoint is the mean.
+    if row.get("statistic", "worst") != "worst":
+        middle = statistics.fmean(typical) if typical else None
     else:
-        cells += ["", "not run", ""]
-    cells += [escape(row.get("unit", "")), source(row["figure"], {netlist for _, _, netlist in found}, array) if found else ""]
+        middle = min(typical, key=lambda value: margin(row, value)) if typical else None
+    return [number(min(numbers)), "" if middle is None else number(middle), number(max(numbers))]
 
+
+def notes_of(config, row, pending):
     notes = ["own row"] * row["own"] + ["stretch"] * bool(row.get("stretch"))
     if row.get("samples"):
         notes.append(f"{row.get('statistic', 'worst').replace('3sigma', '3 sigma')} of {row['samples']} samples at {TYPICAL}")
@@ -190,7 +196,27 @@ def line_of(config, row, found, array, pending):
     key = f"{config}:spec:{row['name']}"
     notes += [f"open: {escape(first_words(reason))}" for pattern, reason in pending
               if fnmatch.fnmatchcase(key, pattern) or fnmatch.fnmatchcase(key + "/schematic", pattern)]
-    return cells + ["; ".join(notes)]
+    return notes
+
+
+def line_of(name, suffix, entries, pending):
+    """One row at both speeds; entries maps a speed to (config, row, values, array)."""
+    first = next(iter(entries.values()))[1]
+    cells = [f"``{name}``{suffix}", escape(first["about"])]
+    sources, notes = set(), []
+    for speed in ("20 kHz", "5 kHz"):
+        if speed not in entries:
+            cells += ["", "", "", ""]
+            continue
+        config, row, found, array = entries[speed]
+        cells += [limit(row)] + figures_of(row, found)
+        if found:
+            sources.add(source(row["figure"], {netlist for _, _, netlist in found}, array))
+        speed_notes = notes_of(config, row, pending)
+        if speed_notes:
+            notes.append(f"{speed}: " + "; ".join(speed_notes) if len(entries) > 1 else "; ".join(speed_notes))
+    cells += [escape(first.get("unit", "")), "; ".join(sorted(sources))]
+    return cells + [". ".join(notes)]
 
 
 def escape(text):
@@ -213,16 +239,19 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="results", description="datasheet table from a whole sign-off run")
     parser.add_argument("--run", required=True, help="the run that made the figures, as the datasheet names it")
     parser.add_argument("--modulator", type=Path, default=ROOT / f"build/signoff/{MODULATOR}/spec/values.csv")
+    parser.add_argument("--slow", type=Path, default=ROOT / f"build/signoff/{SLOW}/spec/values.csv",
+                        help="values of the 5 kHz configuration")
     parser.add_argument("--array", type=Path, default=ROOT / f"build/signoff/{ARRAY}/spec/values.csv")
     parser.add_argument("--pending", type=Path, default=ROOT / "signoff/pending")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/results.rst")
     arguments = parser.parse_args(argv[1:])
 
     # Every input is read before the table is written, so a failed run leaves the old file alone.
+    # A row of the same name at both speeds takes one line, with the 20 kHz figures first.
     try:
         pending = read_pending(arguments.pending)
-        groups = [[], []]
-        for name, path in ((MODULATOR, arguments.modulator), (ARRAY, arguments.array)):
+        lines = {}
+        for name, path in ((MODULATOR, arguments.modulator), (SLOW, arguments.slow), (ARRAY, arguments.array)):
             config, rows, benches = configuration(ROOT / "signoff" / f"{name}.toml")
             values = read_values(path)
             if unknown := sorted(set(values) - {row["name"] for row in rows}):
@@ -230,14 +259,17 @@ def main(argv):
             arrays = {bench: holds_array(entry) for bench, entry in benches.items()}
             for row in rows:
                 array = arrays.get(row["figure"].split(".")[0], False)
-                groups[row["own"]].append(line_of(config, row, values.get(row["name"], []), array, pending))
+                key = (row["own"], row["name"], "" if name != ARRAY else f" ({config})")
+                lines.setdefault(key, {})[SPEEDS[name]] = (config, row, values.get(row["name"], []), array)
     except (OSError, ResultsError) as problem:
         print(f"results: {problem}", file=sys.stderr)
         return 1
 
-    sources = [shown(arguments.modulator), shown(arguments.array)]
-    arguments.out.write_text(table(arguments.run, sources, groups[0] + groups[1]))
-    print(f"{shown(arguments.out)}: {len(groups[0]) + len(groups[1])} rows, {sources[0]} and {sources[1]}")
+    ordered = [line_of(name, suffix, entries, pending) for (own, name, suffix), entries in lines.items() if not own]
+    ordered += [line_of(name, suffix, entries, pending) for (own, name, suffix), entries in lines.items() if own]
+    sources = [shown(arguments.modulator), shown(arguments.slow), shown(arguments.array)]
+    arguments.out.write_text(table(arguments.run, sources, ordered))
+    print(f"{shown(arguments.out)}: {len(ordered)} rows, {', '.join(str(path) for path in sources)}")
     return 0
 
 

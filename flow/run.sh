@@ -29,3 +29,4 @@ TYPICAL_LIB_FILE=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd_
     openroad -no_init -no_splash -threads "$NUM_CORES" -exit flow/power.tcl > "$logs/7_power_typical.log" 2>&1 \
     || { tail -n 20 "$logs/7_power_typical.log" >&2; exit 1; }
 test -s "$reports/6_power_typical.rpt"
+test -s "$reports/6_power_typical_640khz.rpt"

@@ -79,19 +79,31 @@ def plain_name(name):
     return name
 
 
-def measure(path, settling=SETTLING_CODES):
+def read_run(path, names=()):
+    """A run's vectors under their plain names and the code of each cycle; names are further vectors it must hold."""
     waves = {plain_name(name): values for name, values in rawfile.read(path).items()}
-    missing = [name for name in ("time", "clock", "code0", "code1", "code2", "vin", "supply") if name not in waves]
+    needed = ("time", "clock", "code0", "code1", "code2", "vin", "supply") + tuple(names)
+    missing = [name for name in needed if name not in waves]
     if missing:
         raise TrackError(f"{path}: no vector {', '.join(missing)}")
     supply = float(np.median(waves["supply"]))
     codes = codes_per_cycle(waves["time"], waves["clock"], [waves[f"code{bit}"] for bit in range(3)], supply)
+    return waves, codes
+
+
+def window_error(waves, codes, settling=SETTLING_CODES):
+    """Weighted mean of the window after the settling codes, the input applied over it, and the error in % FS."""
     mean = weighted_mean(codes, settling)
 
     # input over the averaged cycles, which an overload run steps before them
     instants = sampling_instants(waves["time"], waves["clock"])[settling:settling + AVERAGED_CODES]
     applied = float(np.mean(np.interp(instants, waves["time"], waves["vin"])))
     return mean, applied, 100.0 * (mean - applied) / FULL_SCALE
+
+
+def measure(path, settling=SETTLING_CODES):
+    waves, codes = read_run(path)
+    return window_error(waves, codes, settling)
 
 
 def main(argv):

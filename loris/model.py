@@ -18,10 +18,9 @@ MODEL_ICARUS = ROOT / "build" / "model" / "loris_delta.vvp"
 REPLAY = ROOT / "build" / "model" / "loris_replay"
 
 FULL_SCALE = 1.0         # V differential
-CLOCK_HZ = 2.56e6
+CLOCK_HZ = 2.56e6        # 20 kHz speed; lp high divides it by 4
 OSR = 64
-BAND_HZ = 20e3
-PHI2_WINDOW_NS = 184.3   # phi2e high, the first integrator's settling time
+PHI2E_EARLY_NS = 11.0    # phi2e falls this long before the period ends, at either speed
 SWING_GAIN_DB = 40.0     # an OTA's swing ends where its static gain falls to this
 BOLTZMANN = 1.380649e-23
 
@@ -42,6 +41,30 @@ UNITS = {"int1": {"cs": 7, "ci": 28}, "int2": {"cs": 14, "ci": 7}}
 
 class ModelError(RuntimeError):
     pass
+
+
+class Speed:
+    """Clock, band and the first integrator's settling window at one setting of lp."""
+
+    def __init__(self, lp=0):
+        if lp not in (0, 1):
+            raise ModelError(f"lp is {lp}, not 0 or 1")
+        self.lp = lp
+        self.clock_hz = CLOCK_HZ / (1 + 3 * lp)
+        self.band_hz = self.clock_hz / (2 * OSR)
+        self.phi2_window_ns = 0.5e9 / self.clock_hz - PHI2E_EARLY_NS
+
+
+def signoff_speed():
+    """The corner's speed, from SIGNOFF_LP where the sign-off sets it, else the 20 kHz speed."""
+    text = os.environ.get("SIGNOFF_LP", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ModelError(f"SIGNOFF_LP is {text!r}, not a number") from None
+    if value not in (0.0, 1.0):
+        raise ModelError(f"SIGNOFF_LP is {text}, not 0 or 1")
+    return Speed(int(value))
 
 
 # block benches
@@ -115,8 +138,8 @@ def threshold(index, error_lsb, vref):
     return (index - 3 + error_lsb) * vref / 7
 
 
-def corner_parameters(logs, vref, header, draw):
-    """The model's parameters from the block benches' logs."""
+def corner_parameters(logs, vref, header, draw, speed=Speed()):
+    """The model's parameters from the block benches' logs, run at the given speed."""
     parameters = capacitor_values(logs["capacitors"])
     if draw:
         parameters = unit_draw(parameters, mim_mismatch(header))
@@ -134,14 +157,14 @@ def corner_parameters(logs, vref, header, draw):
 
     settle = blocks.figures(logs["settle"], "settle", ["kick_ratio", "slew_v_per_us", "tau_ns"])
     parameters.update(int1_kick=settle["kick_ratio"], int1_slew=settle["slew_v_per_us"],
-                      int1_tau=settle["tau_ns"], int1_window=PHI2_WINDOW_NS)
+                      int1_tau=settle["tau_ns"], int1_window=speed.phi2_window_ns)
     return parameters
 
 
 def ideal_parameters():
     """The loop as drawn on paper: exact ratios, infinite gain, no swing limit, exact thresholds."""
     parameters = {"vref": FULL_SCALE, "int1_kick": 0.0, "int1_slew": 1e9, "int1_tau": 1e-3,
-                  "int1_window": PHI2_WINDOW_NS}
+                  "int1_window": Speed().phi2_window_ns}
     for array, counts in UNITS.items():
         parameters[f"{array}_cs"] = counts["cs"]
         parameters[f"{array}_ci"] = counts["ci"]
@@ -174,19 +197,19 @@ def write_parameters(path, parameters):
 
 # noise
 
-def flicker(length, in_band_rms, generator):
+def flicker(length, in_band_rms, generator, speed=Speed()):
     """Seeded 1/f noise whose density K/f holds in_band_rms between 1 Hz and the band edge."""
-    coefficient = in_band_rms ** 2 / np.log(BAND_HZ / 1.0)
-    frequency = np.fft.rfftfreq(length, 1 / CLOCK_HZ)
+    coefficient = in_band_rms ** 2 / np.log(speed.band_hz / 1.0)
+    frequency = np.fft.rfftfreq(length, 1 / speed.clock_hz)
     density = np.zeros_like(frequency)
     density[1:] = coefficient / frequency[1:]
     # each bin's cosine carries density times the bin width on average
-    amplitude = np.sqrt(density * CLOCK_HZ / length)
+    amplitude = np.sqrt(density * speed.clock_hz / length)
     bins = amplitude * (generator.standard_normal(len(frequency)) + 1j * generator.standard_normal(len(frequency)))
     return np.fft.irfft(bins * length / 2, length)
 
 
-def noise_sequences(path, length, parameters, noise, temperature, seed):
+def noise_sequences(path, length, parameters, noise, temperature, seed, speed=Speed()):
     """Noise of every cycle at the modulator input and at the second integrator's input, V.
 
     kT/C of the sampling and DAC capacitors on both phases and both sides,
@@ -202,7 +225,7 @@ def noise_sequences(path, length, parameters, noise, temperature, seed):
         ktc = np.sqrt(4 * BOLTZMANN * kelvin * (sampling + dac)) / sampling
         white = 1e-6 * noise[ota]["noise_thermal_uv"] * np.sqrt(OSR)
         columns.append(ktc * generator.standard_normal(length) + white * generator.standard_normal(length)
-                       + flicker(length, 1e-6 * noise[ota]["noise_flicker_uv"], generator))
+                       + flicker(length, 1e-6 * noise[ota]["noise_flicker_uv"], generator, speed))
     np.savetxt(path, np.column_stack(columns), fmt="%.6e")
 
 
@@ -279,10 +302,10 @@ def signoff_temperature():
     return float(os.environ["SIGNOFF_TEMP"])
 
 
-def measure(folder, logs, header, temperature):
+def measure(folder, logs, header, temperature, speed):
     """The loop on the corner's figures over every noise seed, and its two variants; prints the figures."""
     vref = 1e-3 * blocks.figures(logs["settle"], "settle", ["vref_pins_mv"])["vref_pins_mv"]
-    parameters = corner_parameters(logs, vref, header, draw=True)
+    parameters = corner_parameters(logs, vref, header, draw=True, speed=speed)
     noise = {ota: blocks.figures(logs[f"{ota}_loop"], f"{ota}_loop", ["noise_thermal_uv", "noise_flicker_uv"])
              for ota in ("ota1", "ota2")}
     parameters_file = folder / "model.params"
@@ -292,7 +315,7 @@ def measure(folder, logs, header, temperature):
     sweeps = {}
     for seed in SEEDS:
         noise_file = folder / f"noise_{seed}.txt"
-        noise_sequences(noise_file, SETTLING + RECORD, parameters, noise, temperature, seed)
+        noise_sequences(noise_file, SETTLING + RECORD, parameters, noise, temperature, seed, speed)
         sweeps[seed] = sweep(folder, f"model_seed{seed}", parameters_file, LEVELS_DBFS, noise_file)
     peaks = np.array([sweeps[seed][1][1] for seed in SEEDS])
     lowest = SEEDS[int(np.argmin(peaks))]
@@ -323,6 +346,7 @@ def measure(folder, logs, header, temperature):
     print(f"ota2_swing_v = {parameters['int2_swing']:.4f}")
     print(f"a1 = {parameters['int1_cs'] / parameters['int1_ci']:.6f}")
     print(f"a2 = {parameters['int2_cs'] / parameters['int2_ci']:.6f}")
+    print(f"band_khz = {speed.band_hz / 1e3:g}")
     print(f"sndr_peak_level_dbfs = {best[0]}")
     print(f"sndr_peak_seed = {lowest}")
     print(f"sndr_peak_mean_db = {peaks.mean():.2f}")
@@ -336,8 +360,9 @@ def measure(folder, logs, header, temperature):
 def main():
     header, netlist, folder = blocks.signoff_environment()
     temperature = signoff_temperature()
+    speed = signoff_speed()
     logs = block_figures(folder / "blocks", header, netlist)
-    measure(folder, logs, header, temperature)
+    measure(folder, logs, header, temperature, speed)
     print(f"cpu_min = {cpu_minutes():.2f}")
 
 

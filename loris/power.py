@@ -8,10 +8,13 @@ import re
 import sys
 from pathlib import Path
 
+from loris.model import ModelError, signoff_speed
+
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "build" / "flow"
 STAGES = Path("sky130hd") / "dwa" / "base"
 CORNERS = ("slow", "fast")
+POWER_REPORTS = {0: "6_power_typical.rpt", 1: "6_power_typical_640khz.rpt"}   # by lp
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -89,13 +92,14 @@ def flow_figures(flow=FLOW):
         for check in ("setup", "hold"):
             name = f"{check}_slack_{corner}_ns"
             figures[name] = named_figure(corners, name)
-    figures["logic_power_mw"] = logic_power_mw(reports / "6_power_typical.rpt")
+    figures["logic_power_mw"] = logic_power_mw(reports / POWER_REPORTS[0])
     return figures
 
 
-def total_figures(run_log, flow=FLOW):
+def total_figures(run_log, flow=FLOW, lp=0):
+    """The deck's analog power and the logic's at the same clock."""
     analog = analog_mw(run_log)
-    logic = logic_power_mw(Path(flow) / "reports" / STAGES / "6_power_typical.rpt")
+    logic = logic_power_mw(Path(flow) / "reports" / STAGES / POWER_REPORTS[lp])
     return {"logic_mw": logic, "total_mw": analog + logic}
 
 
@@ -119,8 +123,8 @@ def main(argv):
         if arguments.flow:
             figures = flow_figures(arguments.flow_dir)
         else:
-            figures = total_figures(arguments.run_log, arguments.flow_dir)
-    except ReportError as problem:
+            figures = total_figures(arguments.run_log, arguments.flow_dir, signoff_speed().lp)
+    except (ReportError, ModelError) as problem:
         print(f"power: {problem}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -9,7 +9,7 @@ from loris import averager, blocks, model, rawfile
 
 AGREEMENT_INPUT = 0.5    # V differential, where the model is held against the transistors
 DECK_FIGURES = ("vref_pins_mv", "v2_peak_v", "v2_high_v", "v2_low_v")
-HOLD_BEFORE_EDGE = 35e-9  # v1 and v2 read in phi1, 150 ns after it rises
+HOLD_BEFORE_EDGE = 35e-9  # v1 and v2 read in phi1, 35 ns before phi1e falls at either speed
 LEVELS = averager.LEVELS
 
 
@@ -52,7 +52,7 @@ def agreement(folder, header, logs, track_log, mean_transistors, applied):
     vref = 1e-3 * blocks.figures(track_log, "track", ["vref_pins_mv"])["vref_pins_mv"]
 
     # no mismatch draw and no noise, as in the transistor run
-    parameters = model.corner_parameters(logs, vref, header, draw=False)
+    parameters = model.corner_parameters(logs, vref, header, draw=False, speed=model.signoff_speed())
     parameters_file = folder / "agreement.params"
     model.write_parameters(parameters_file, parameters)
     codes = model.simulate(parameters_file, folder / "agreement.codes",

@@ -63,6 +63,13 @@ xtwin_n twin latch_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 
 xdelay phi1 slow vss sky130_fd_pr__res_high_po w=0.35 l=290 ; about 265 kohm into 240 fF, v2 switches open 27.6 ns after phi1 at ff_cold
 xdelay_cap slow vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
+* longer delay with lp high
+* At a quarter of its current OTA2 recovers from the charge sharing about 2.5 times more slowly,
+* so lp puts a second capacitor on slow. Its switch sits on the bottom plate, where it is fully
+* on at every corner, and with lp low slow sees only the switch's junction in series.
+xdelay_lp slow slow_plate sky130_fd_pr__cap_mim_m3_1 w=19 l=19 ; 740 fF, v2 switches open about 120 ns after phi1 at tt
+xdelay_lp_switch slow_plate lp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * v2 switch enable, track = phi1 and not slow
 xtrack_p1 track_mid phi1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtrack_p2 track slow track_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, for a threshold near 0.75 V
@@ -93,5 +100,6 @@ cwfire fire vss 2f
 cwtrack track vss 2f
 cwtrack_bar track_bar vss 2f
 cwslow slow vss 1f
+cwslow_plate slow_plate vss 1f
 cwout out vss 1f
 .ends comparator

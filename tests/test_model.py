@@ -67,6 +67,35 @@ def test_flicker_density_holds_its_band():
     assert power[window].sum() == pytest.approx(expected, rel=0.1)
 
 
+def test_flicker_follows_the_slow_speed():
+    # at 640 kHz the same in-band rms lies over 1 Hz to 5 kHz; a 20 kHz band would put 12% less there
+    in_band = 10e-6
+    speed = model.Speed(1)
+    noise = model.flicker(1 << 20, in_band, np.random.default_rng(3), speed)
+    power = np.abs(np.fft.rfft(noise)) ** 2 * 2 / len(noise) ** 2
+    frequency = np.fft.rfftfreq(len(noise), 1 / speed.clock_hz)
+    window = (frequency > 100) & (frequency < 5e3)
+    expected = in_band ** 2 / np.log(5e3) * np.log(5e3 / 100)
+    assert power[window].sum() == pytest.approx(expected, rel=0.05)
+
+
+def test_speeds_give_their_clock_band_and_window(monkeypatch):
+    fast, slow = model.Speed(0), model.Speed(1)
+    assert (fast.clock_hz, fast.band_hz) == (2.56e6, 20e3)
+    assert (slow.clock_hz, slow.band_hz) == (0.64e6, 5e3)
+    assert fast.phi2_window_ns == pytest.approx(184.3125)
+    assert slow.phi2_window_ns == pytest.approx(770.25)
+
+    monkeypatch.setenv("SIGNOFF_LP", "1")
+    assert model.signoff_speed().lp == 1
+    monkeypatch.delenv("SIGNOFF_LP")
+    assert model.signoff_speed().lp == 0
+    for text in ("2", "high", ""):
+        monkeypatch.setenv("SIGNOFF_LP", text)
+        with pytest.raises(model.ModelError):
+            model.signoff_speed()
+
+
 def test_ideal_loop_reads_its_paper_sndr_and_mean(tmp_path):
     # catches any change of the noiseless loop's arithmetic or edge order that moves its tones
     parameters = tmp_path / "ideal.params"

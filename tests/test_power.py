@@ -42,6 +42,7 @@ def flow(tmp_path):
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
     (reports / "6_power_typical.rpt").write_text(POWER_REPORT)
+    (reports / "6_power_typical_640khz.rpt").write_text(POWER_REPORT.replace("3.003722e-05", "7.509305e-06"))
     (reports / "6_corners.rpt").write_text(CORNERS_REPORT)
     (logs / "5_2_route.json").write_text(json.dumps({"detailedroute__route__drc_errors": 0}))
     return tmp_path / "flow"
@@ -64,6 +65,18 @@ def test_total_adds_the_logic_to_the_analog_power(capsys, flow, run_log):
     status, out, _ = run(capsys, "--run-log", run_log, "--flow-dir", flow)
     assert status == 0
     assert out.splitlines() == ["logic_mw = 0.030037", "total_mw = 0.721537"]
+
+
+def test_slow_clock_takes_its_own_logic_power(capsys, flow, run_log, monkeypatch):
+    # with lp high the 640 kHz report serves, a quarter of the 2.56 MHz one here
+    monkeypatch.setenv("SIGNOFF_LP", "1")
+    status, out, _ = run(capsys, "--run-log", run_log, "--flow-dir", flow)
+    assert status == 0
+    assert out.splitlines() == ["logic_mw = 0.007509", "total_mw = 0.699009"]
+
+    (flow / "reports" / power.STAGES / "6_power_typical_640khz.rpt").unlink()
+    status, out, err = run(capsys, "--run-log", run_log, "--flow-dir", flow)
+    assert status == 1 and out == "" and "640khz" in err
 
 
 def test_flow_figures_are_printed_one_per_line(capsys, flow):

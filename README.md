@@ -118,25 +118,29 @@ The modulator's pins, as the benches drive them:
 | vinp, vinn | analog | in | vcm ± vin/2, full scale ±1.0 V differential |
 | vrefp, vrefn | reference | in | 1.4 V and 0.4 V |
 | vcm | reference | in | 0.9 V |
+| lp | digital | in | static, 0 for the 20 kHz speed, vdd for the 5 kHz speed |
 | phi1, phi1e, phi2, phi2e | clock | in | 0 to vdd, see the clock phases |
 | sel0 to sel6 | digital | in | DAC unit selects from the logic, held through phi2 |
 | t0 to t6 | digital | out | comparator decisions, thermometer code, valid when phi1e falls |
 
 The bench drives each pin through a source impedance: 1 ohm on vdd, 10 ohm with 1 nF at the pin on
-vrefp, vrefn and vcm, 500 ohm on each input, and 50 ohm with 1 ns edges (10 to 90%) on the clocks.
-benches/sources.spi holds these sources for every deck.
+vrefp, vrefn and vcm, 500 ohm on each input, and 50 ohm with 1 ns edges (10 to 90%) on the clocks
+and on lp. benches/sources.spi holds these sources for every deck with a steady clock, and the
+settle and speed_change decks write the same sources out with their own clock waveforms.
 
 ## Clock phases
 
-The clock period is 390.625 ns (2.56 MHz). Times are from the rising edge of the master clock,
-which the IP does not use.
+The clock period T is 390.625 ns (2.56 MHz) at the 20 kHz speed and 1562.5 ns (640 kHz) at the
+5 kHz speed. The phases keep the same gaps in nanoseconds at both: phi1 falls 8 ns before T/2,
+phi1e 3 ns before phi1, phi2 rises at T/2 and falls 8 ns before T, and phi2e 3 ns before phi2.
+Times are from the rising edge of the master clock, which the IP does not use.
 
-| Phase | Rises | Falls | Use |
-|---|---|---|---|
-| phi1 | 0 | 187.3 ns | input and v1 sampling, quantizer decision |
-| phi1e | 0 | 184.3 ns | top plates to vrefn, logic clock on its falling edge |
-| phi2 | 195.3 ns | 382.6 ns | integration, DAC drive, ladder taps sampled |
-| phi2e | 195.3 ns | 379.6 ns | top plates to the summing nodes |
+| Phase | Rises | Falls at 20 kHz | Falls at 5 kHz | Use |
+|---|---|---|---|---|
+| phi1 | 0 | 187.3 ns | 773.3 ns | input and v1 sampling, quantizer decision |
+| phi1e | 0 | 184.3 ns | 770.3 ns | top plates to vrefn, logic clock on its falling edge |
+| phi2 | T/2 (195.3 or 781.3 ns) | 382.6 ns | 1554.5 ns | integration, DAC drive, ladder taps sampled |
+| phi2e | T/2 | 379.6 ns | 1551.5 ns | top plates to the summing nodes |
 
 ## Corners
 
