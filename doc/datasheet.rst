@@ -3,7 +3,8 @@ loris-delta datasheet
 
 loris-delta is the readout of a pressure-sensor chip, a second-order switched-capacitor
 delta-sigma modulator on SKY130. It converts the amplified bridge signal ratiometrically to the
-references, at a 2.56 MHz clock with an oversampling ratio of 64 for a 20 kHz band. Two delaying
+references with an oversampling ratio of 64, at a 2.56 MHz clock for a 20 kHz band or, with the
+pin lp high, at 640 kHz for a 5 kHz band at about a quarter of the power. Two delaying
 integrators in a Boser-Wooley loop drive a 3-bit flash quantizer of seven comparators, and a
 seven-unit thermometer DAC feeds back into both integrators. Data-weighted averaging rotates the
 DAC units, so their mismatch is shaped out of the band. The IP is delivered as two parts: the
@@ -24,6 +25,7 @@ vinp, vinn         analog   in         vcm ± vin/2, full scale ±1.0 V differen
 vrefp              analog   in         1.4 V
 vrefn              analog   in         0.4 V
 vcm                analog   in         0.9 V
+lp                 digital  in         static, 0 for the 20 kHz speed, vdd for the 5 kHz speed
 phi1, phi1e        digital  in         0 to vdd, see the clock phases
 phi2, phi2e        digital  in         0 to vdd, see the clock phases
 sel0 to sel6       digital  in         0 to vdd, DAC unit selects, held through phi2
@@ -55,8 +57,8 @@ Supply                     1.71 to 1.89 V (1.8 V typical)
 Temperature                -40 to 85 C
 References                 vrefp 1.4 V, vrefn 0.4 V, vcm 0.9 V
 Full scale                 ±1.0 V differential (vrefp - vrefn)
-Clock                      2.56 MHz, period 390.625 ns, four phases supplied to the IP
-Band and oversampling      20 kHz, 64
+Clock                      2.56 MHz (lp low) or 640 kHz (lp high), four phases supplied to the IP
+Band and oversampling      20 kHz or 5 kHz, 64
 =========================  =========================================================
 
 Every testbench drives the pins through the source impedances below, and the results were
@@ -69,6 +71,7 @@ vdd                        1 ohm
 vrefp, vrefn, vcm          10 ohm, with 1 nF at the pin
 vinp, vinn                 500 ohm each
 phi1, phi1e, phi2, phi2e   50 ohm, 1 ns edges (10 to 90%)
+lp                         50 ohm, 1 ns edges (10 to 90%)
 =========================  =========================================================
 
 Clock phases
@@ -80,19 +83,32 @@ the top plates are let go before the bottom plates and the sampled charge does n
 the signal. The selects must be settled before phi2 rises. The testbenches give the logic
 2.5 ns from the falling edge of phi1e, which covers its clock-to-output path.
 
-=======  =========  =========  ======================================================
-Phase    Rises      Falls      Use
-=======  =========  =========  ======================================================
-phi1     0          187.3 ns   input and v1 sampled, quantizer decision
-phi1e    0          184.3 ns   top plates to vrefn, logic clock on its falling edge
-phi2     195.3 ns   382.6 ns   integration, DAC driven, ladder taps sampled
-phi2e    195.3 ns   379.6 ns   top plates to the summing nodes
-=======  =========  =========  ======================================================
+The period T is 390.625 ns at the 20 kHz speed and 1562.5 ns at the 5 kHz speed, and the
+phases keep the same gaps in nanoseconds at both.
+
+=======  ==========================  ================  ===============  ====================================================
+Phase    Rises                       Falls at 20 kHz   Falls at 5 kHz   Use
+=======  ==========================  ================  ===============  ====================================================
+phi1     0                           187.3 ns          773.3 ns         input and v1 sampled, quantizer decision
+phi1e    0                           184.3 ns          770.3 ns         top plates to vrefn, logic clock on its falling edge
+phi2     T/2 (195.3 or 781.3 ns)     382.6 ns          1554.5 ns        integration, DAC driven, ladder taps sampled
+phi2e    T/2                         379.6 ns          1551.5 ns        top plates to the summing nodes
+=======  ==========================  ================  ===============  ====================================================
+
+Choosing and changing the speed
+-------------------------------
+
+lp is static within a speed. To change speed, the host changes lp and the clock's period
+together at a rising edge of phi1 and keeps the phase gaps above. The bias reaches its new
+current within about 0.15 us, inside the first phi1, so the loop carries on without a reset,
+and the weighted mean of the codes after either change stays within the tracking row (the
+speed-change rows of the results).
 
 Corners
 -------
 
-Each row of the results is judged at the four corners below unless its notes name fewer. The
+Each row of the results is judged at the four corners below unless its notes name fewer, at the
+20 kHz speed and again with lp high at the 5 kHz speed. The
 three crossings, where process, supply, temperature and passives are taken against each other,
 are run outside CI and reported on the Crossings page.
 
@@ -149,8 +165,9 @@ Plots
 
 .. figure:: sndr_levels.png
 
-   SNDR of the real-number model against input level at tt and at its worst corner, each on its
-   lowest noise seed, with the specification's limit, made by doc/plots.py from the |run|.
+   SNDR of the real-number model against input level at tt and at its worst corner, at the
+   20 kHz speed over 0 to 20 kHz and at the 5 kHz speed over 0 to 5 kHz, each on its lowest
+   noise seed, with the specification's limit, made by doc/plots.py from the |run|.
 
 .. figure:: ota1_loop.png
 

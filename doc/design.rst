@@ -36,13 +36,11 @@ integrator's gain, which is at least 5.1 at 20 kHz, so it reaches the input as a
 4 x 0.84/(2 x 5.1) = 0.33 times itself. We hold OTA2's change of 1/A over v2 = 0, +-0.42 and
 +-0.84 V to 1.0e-3.
 
-OTA2 keeps its pmos sources 0.16 to 0.25 V below vdd. At +-0.84 V at ss_hot the pmos cascode
-has 56 mV left above saturation and the nmos cascode 95 mV, so the gain falls by the same
-amount on both signs. A higher ceiling (w = 6 instead of 4) gave the pmos cascode 37 mV more
-but took 40 mV from the pmos sources, which then ran 60 mV above saturation at ss_cold, and
-the gain at +-0.84 V did not improve. More swing needs current sources with a lower saturation
-voltage, not a higher ceiling. Beyond 1 V differential the output cascodes enter triode and
-the gain collapses (27 dB at 1.26 V at ss_hot), which only an overload reaches.
+OTA2 keeps its pmos sources about 0.22 V below vdd at tt. At +-0.84 V its output cascodes are
+the devices nearest the edge of saturation, so they run at a low current density (see Speeds).
+Before they were widened, a higher ceiling alone was tried. It took 40 mV of headroom from the
+pmos sources and did not improve the gain at +-0.84 V. Beyond 1 V differential the output
+cascodes enter triode and the gain collapses, which only an overload reaches.
 
 Common-mode feedback
 --------------------
@@ -104,6 +102,45 @@ two to three times the load of a one-unit gate, so its devices are three times a
 inverter's output, so no select inverse is repeated. Selects settle about 7 ns before phi2
 rises, and only phi2 and phi2b set the switching edges. Sharing the gating took 138 MOSFETs out
 of the modulator.
+
+Speeds
+------
+
+The static pin lp selects the 5 kHz speed. The host changes it together with the clock, from
+2.56 MHz to 640 kHz, at a rising edge of phi1. Every phase keeps its gaps in nanoseconds, so
+phi1 and phi2 each last about 773 ns at 640 kHz instead of 187 ns, and the same capacitors
+give the same kT/C noise over a band a quarter as wide. The bias, the OTAs and the comparators'
+delay are the only circuits that see lp.
+
+The bias core's resistor is xr1 (l = 24.8) in series with xr2 (l = 37.5), which an nfet shorts
+while lp is low. A constant-gm core in strong inversion would need twice the resistance for a
+quarter of the current, and in weak inversion four times. Our core sits between the two, so
+xr2 adds about 1.5 times xr1, and the outputs read 9.83 and 2.47 uA at tt. Everything in both
+OTAs (the current sources, the cascode biases and the CMFB replicas) is a mirror of ibias, so
+each OTA runs at a quarter of its current with the same operating points shifted by the lower
+gate drive. The start-up bench changes lp 10 us after its ramp and back 15 us after it, and the
+core reaches the other current within about 0.15 us at every corner.
+
+At a quarter of its current OTA2 settles the charge sharing at v2 about 2.5 times more slowly,
+and the comparators must wait for it before their v2 switches open. lp switches a 740 fF MIM
+capacitor onto the node of the RC delay inside each comparator, so the switches open about
+120 ns after phi1 at tt instead of 34 ns. The capacitor's switch sits at its bottom plate, where
+an nfet is fully on at every corner, and with lp low the delay node sees only that switch's
+junction through the capacitor. A delay only twice as long would leave 13 mV on v2 at
++-0.43 V and move the outer thresholds by about 0.09 LSB. The latch still fires a little later,
+on the same ramp, and decides long before phi1e falls at 770 ns.
+
+The OTAs' output cascodes were widened when the fast hot crossing (ff, 1.71 V, 85 C) showed
+OTA2's gain falling to 50.9 dB at +-0.84 V. The nmos cascodes went from l = 1 to l = 0.7 at
+about three times the width, and the pmos cascodes to twice the width, so both run at gm/Id of
+17 to 20 at tt and keep saturation at the ends of the swing. The folding sinks were lengthened at
+the same W/L, which raises their output resistance. The first integrator then settles 0.01 to 0.5 ns more slowly at
+20 kHz, well inside its row, and OTA2's change of 1/A at that crossing fell from 2.4e-3 to
+8.3e-4.
+
+The model and the track bench's agreement read SIGNOFF_LP, run their block benches at that
+speed and judge SNDR over the clock divided by 128. At the 5 kHz speed the OTAs' noise comes
+from .noise at the quarter bias, referred to the modulator input as at 20 kHz.
 
 Noise estimate
 --------------

@@ -5,7 +5,9 @@ The architecture was reviewed once before any design work, by reading and arithm
 where a failing case was shown. A second reading of the architecture and the specification later
 added one case, and a reading of the first landed netlists beside track waveforms added cases 10
 to 17. A reading of the signed-off design, its netlists, benches and model, added cases 18 to
-26. Each case below has its severity, the fix that went in (or the reason for none), the test
+26. A reading of the plan's 5 kHz speed and decimator before their design work added cases 27
+to 31, and whole-modulator runs near full scale from the clock's start added case 32. Each case
+below has its severity, the fix that went in (or the reason for none), the test
 or run that covers it, and where that stands. Figures are from the whole sign-off run named in
 the README's results, on the extracted int1_caps and the schematics of the other blocks, unless
 a case names another run.
@@ -322,3 +324,59 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
        minutes. Every locked row, corner, sample and fault ran, with 32768-code records and
        12 input levels in the model. Down from 309 to 337 CPU minutes, it stands in the
        pending list while a run can still miss the aim.
+   * - 27
+     - At the 5 kHz speed, nominal thresholds within 0.25 LSB cannot catch a slip of that
+       speed alone. A comparator delay only twice as long opens the v2 switches at 50 ns at
+       ss_hot against OTA2's 18 ns time constant, leaves 13 mV on v2 at +-0.43 V, and puts
+       thresholds 1 and 7 at -0.283 and +0.270 LSB at 3 sigma.
+     - blocks
+     - lp switches a 740 fF capacitor onto each comparator's delay node, so the v2 switches
+       open about 120 ns after phi1 at tt. The 5 kHz thresholds are held within 0.04 LSB
+       without mismatch at every corner.
+     - thresholds and comparator_timing at every corner at both speeds (own row
+       comparator_open, at least 90 ns at 5 kHz and 25 ns at 20 kHz), the crossings at both
+       speeds, and 30 mismatch samples at tt with lp high (make threshold-samples-5k).
+     - @@27
+   * - 28
+     - A data_valid that rises when the word changes never fires at a DC input, because the
+       code pattern's period divides 64 and almost every word equals the one before.
+     - blocks (the host gets no words)
+     - data_valid marks every loaded word, once every 64 codes.
+     - the decimator bench, with constant and alternating code patterns.
+     - Open. The decimator is not built yet (pending list).
+   * - 29
+     - The 5 kHz power budget added up to 0.266 mW against its 0.25 mW row, with the bias core
+       at full current.
+     - costs margin
+     - The bias core runs at a quarter of its current too, and the logic's power comes from the
+       flow's report at the 640 kHz clock.
+     - power at tt at the 5 kHz speed (rows power and power_stretch).
+     - @@29
+   * - 30
+     - Moving the agreement row's figure from the agree bench to track revises a locked row.
+     - none
+     - Kept. Its limit, corners and meaning are unchanged, and because benches share no
+       results only one bench can print both figures of the same transistor run.
+     - the lock, compared by the sign-off.
+     - Held.
+   * - 31
+     - Both speeds cost 200 + 120 CPU minutes, which cannot give 30 minutes on 8 cores, and
+       the 5 kHz configuration had little room for transients four times as long.
+     - costs margin (CI time)
+     - Both changes of speed run in one transient (speed_change), and the budget for both
+       speeds with int1_caps is 360 CPU minutes and 55 minutes on 8 cores.
+     - CPU and wall time of the whole clean-clone CI run, and of each bench.
+     - @@31
+   * - 32
+     - In the first phi1 after the clock starts, the comparators' capacitors have never sampled
+       their taps, so the first code is 0 whatever the input. v2 then jumps to about +1 V, and
+       near full scale the loop overloads for a few tens of codes.
+     - costs margin (the first words after start-up are overloaded)
+     - None yet. The datasheet is to state how many codes the loop needs after the clock
+       starts near full scale of either sign, with the decimator's first valid word. Priming
+       the comparators' plates while reset is held is a designer's option.
+     - a transistor run near full scale of either sign from the clock's start, outside CI.
+     - Open. At the 5 kHz speed the overload after reset lasts four codes at ss_cold with
+       +50% of full scale, and v2 reaches 0.942 V in cycle 5.5, beyond our v2_swing row of
+       0.84 V (pending list). The near-full-scale run is not made yet.
+

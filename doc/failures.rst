@@ -69,7 +69,18 @@ A higher ceiling for OTA2
    Widening OTA2's ceiling device from w = 4 to w = 6 raised the pmos cascode's margin by
    37 mV but took 40 mV from the pmos sources, which then ran 60 mV above saturation at
    ss_cold. Mid-swing gain fell about 1 dB at ss_hot and ss_cold and the gain at +-0.84 V did
-   not improve, so the ceiling stays at w = 4.
+   not improve, so the ceiling stayed at w = 4. When the cascodes were later widened (below),
+   the diode that biases the pmos cascodes was widened with them and the ceiling went to
+   w = 8, which keeps the pmos sources about 0.22 V below vdd at tt.
+
+OTA2's gain over its swing at the fast hot crossing
+   At ff, 1.71 V and 85 C with the passives low, OTA2's gain fell to 50.9 dB at +-0.84 V and
+   its 1/A changed by 2.4e-3 over the swing, against our 1.0e-3, while OTA1's changed by
+   2.7e-4 against 1.2e-4. The output cascodes ran at gm/Id near 14 and lost saturation at the
+   ends of the swing. They now run at a lower density (nmos l = 0.7 instead of 1, about three
+   times as wide, and pmos twice as wide), with the replicas and bias diodes at the same
+   densities and the folding sinks longer at the same W/L. The first integrator settles 0.01 to
+   0.5 ns more slowly at 20 kHz.
 
 OTA1 noise above its budget
    Referred to the modulator input, OTA1's thermal noise reads 21 to 27 uV in the band and
@@ -331,3 +342,21 @@ Large inductors at t = 0
 Gain from the current run of Tian's probe
    The injected current flows into the OTA output, so the gain read from that run was near
    0 dB. The gain is read from the voltage run.
+
+Time-step control at the 5 kHz speed
+   At 640 kHz the thresholds bench with ngspice's default trtol stepped across the latch's
+   firing edge and its thresholds scattered by up to 0.2 LSB. At that speed it runs with a 4 ns
+   step limit and trtol = 1, which gives the thresholds of a 0.25 ns run within 0.0002 LSB in a
+   sixth of its time.
+
+A bracket too narrow for the mismatch samples
+   The first 5 kHz thresholds bench bisected over +-0.125 LSB with four halvings, three times
+   that speed's nominal limit. Over 30 mismatch samples the lowest errors of thresholds 2, 3,
+   5, 6 and 7 stopped at the bracket's edge (-0.077 to -0.109 LSB), where a wider bracket finds
+   -0.098 to -0.156 LSB, so the 3-sigma figures were clipped. Both speeds now bisect over
+   +-0.5 LSB with six halvings.
+
+Logic power at the slower clock
+   The power script sets the inputs' activity as a rate taken from the clock when it is set.
+   Re-creating the clock at 1562.5 ns for the 640 kHz report left the inputs at the 2.56 MHz
+   rate, so the script now sets their activity again after the new clock.

@@ -2,8 +2,8 @@
 
 loris-delta is a second-order switched-capacitor delta-sigma modulator for SKY130, the readout of
 a pressure-sensor chip. It digitises the amplified bridge signal, ratiometric to the references,
-at 2.56 MHz with an oversampling ratio of 64 for a 20 kHz band. Full scale is ±1.0 V
-differential. Two delaying integrators in a Boser-Wooley loop feed a 3-bit flash quantizer, and a
+at 2.56 MHz with an oversampling ratio of 64 for a 20 kHz band, or at 640 kHz for a 5 kHz band
+at about a quarter of the power with the pin lp high. Full scale is ±1.0 V differential. Two delaying integrators in a Boser-Wooley loop feed a 3-bit flash quantizer, and a
 seven-unit thermometer DAC feeds back into both integrators. Data-weighted averaging rotates the
 DAC units so their mismatch is shaped out of the band. Every analog block is a hand-written
 transistor-level SPICE subcircuit on the PDK's devices, and the averaging pointer is
@@ -19,7 +19,7 @@ vinn ──►│ integrator1  ├───►│ integrator2  ├───►�
         └──────▲───────┘    └──────▲───────┘    └──────────────┘             └─────┬─────┘
                │ DAC1 (7 x 250 fF)  │ DAC2 (7 x 50 fF)                             │ select[6:0]
                └────────────────────┴── dac_gate, one pair a select and side ◄─────┘
-                bias: constant-gm reference with start-up, 10 uA to each OTA
+                bias: constant-gm reference with start-up, 10 uA to each OTA, 2.5 uA with lp high
 ```
 
 ## Results
@@ -142,6 +142,16 @@ Times are from the rising edge of the master clock, which the IP does not use.
 | phi2 | T/2 (195.3 or 781.3 ns) | 382.6 ns | 1554.5 ns | integration, DAC drive, ladder taps sampled |
 | phi2e | T/2 | 379.6 ns | 1551.5 ns | top plates to the summing nodes |
 
+## Speeds
+
+The 20 kHz speed suits a sensor read for its dynamics, and the 5 kHz speed one that is read
+slowly, at about a quarter of the power with the same peak SNDR in the model. lp is static
+within a speed. To change speed, the host changes lp and the clock's period together, at a
+rising edge of phi1, and keeps every phase gap of the clock-phase table. The bias reaches its
+new current within about 0.15 us, well inside the first phi1, so the loop carries on without a
+reset. The weighted mean of the codes 16 to 112 codes after either change stays within the
+tracking row (speed_change).
+
 ## Corners
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
@@ -153,6 +163,9 @@ Times are from the rising edge of the master clock, which the IP does not use.
 | cross_slow_cold (outside CI) | ss | 1.71 V | -40 C | low |
 | cross_fast_hot (outside CI) | ff | 1.71 V | 85 C | low |
 | cross_fast_passives_high (outside CI) | ff | 1.89 V | -40 C | high |
+
+signoff/loris_delta_5k.toml runs the same corners with lp = 1, and the crossings run at both
+speeds.
 
 ## Benches
 
@@ -171,6 +184,7 @@ Times are from the rising edge of the master clock, which the IP does not use.
 | model | capacitors, ota1_loop, ota2_loop, settle and thresholds, then the real-number model over 12 input levels and 8 noise seeds | sndr_peak_db (lowest seed), its mean, sigma and highest, the unlocked peaks with thresholds at 0.25 LSB and of the ideal loop | four |
 | logic, reset | rtl/dwa.sv in Icarus | failures, checks, unknown_outputs | none |
 | flow | rtl/dwa.sv through OpenROAD-flow-scripts on sky130hd | route_violations, setup and hold slack at slow and fast, logic_power_mw | none |
+| speed_change (5 kHz configuration) | whole modulator at +50%, 20 codes at 2.56 MHz, 112 at 640 kHz with lp high, 112 at 2.56 MHz, each change at a rising edge of phi1 | down_error_pct and up_error_pct, the weighted mean of 96 codes after 16 following each change | tt |
 | overload (outside CI) | whole modulator, 100 codes at 1.1 of full scale, then +25% | error_pct 30 codes later | tt |
 | comparator_timing samples (outside CI) | comparator_timing over 30 mismatch samples | gap_ns, open_ns | ss_cold |
 
@@ -250,14 +264,15 @@ of figures not yet met and parts not yet built, which `make check` prints at its
 | `make flow` | rtl/dwa.sv through the stock OpenROAD flow, slow and fast corners with a 5% derate |
 | `make sim BENCH=model CORNER=ss_hot` | the model's peak SNDR at one corner, with its block benches |
 | `make plots RUN="..."` | the datasheet's plots and results table from the last whole sign-off run |
-| `make sim BENCH=settle CORNER=ss_cold` | one bench at one corner |
+| `make sim BENCH=settle CORNER=ss_cold` | one bench at one corner, at the 20 kHz speed unless SPEED=5k is given |
 | `make track` | whole modulator at tt, +50% of full scale |
 | `make logic`, `make reset` | self-checking logic bench and the Icarus reset test |
 | `make test` | tests of the averager, the SNDR routine, the model (known answers, Verilator against Icarus, replay), the track replay, the power total and the results table |
 | `make check` | `make` and `make test`, then `signoff run` on each configuration in signoff/ |
-| `make crossings` | each block's shortest bench at the three crossings, written to doc/crossings.rst |
+| `make crossings` | each block's shortest bench at the three crossings at both speeds, written to doc/crossings.rst |
 | `make overload` | the overload run at tt |
 | `make timing-samples` | comparator_timing over 30 mismatch samples at ss_cold, outside CI |
+| `make threshold-samples-5k` | thresholds over 30 mismatch samples at tt with lp high, outside CI |
 | `make layout-picture` | doc/layout.png from the generated GDS |
 
 ## Layout of the repository
