@@ -274,10 +274,11 @@ echo "phi2: gain $gain2 dB, crossover $fc2 MHz, margin $pm2 deg; common mode: lo
 
 * static gain over the output swing, phi2 held
 * The differential level shift of the hold sets v1, and the inputs stay at vrefn. Levels from
-* 0.84 V out find the swing for the model, and are kept out of gain_change.
+* 0.84 V out find the swing for the model, and are kept out of gain_change. They reach 1.7 V
+* because at the 5 kHz speed the gain can still be above 40 dB at 1.4 V.
 set inverse0 = "0"
 set gain_change = "0"
-foreach level 0 0.27 -0.27 0.54 -0.54 0.84 -0.84 1.05 -1.05 1.26 -1.26 1.4 -1.4
+foreach level 0 0.27 -0.27 0.54 -0.54 0.84 -0.84 1.05 -1.05 1.26 -1.26 1.4 -1.4 1.55 -1.55 1.7 -1.7
   let shift = $shift_p2 + $level/2
   alter vshift_p dc = $&shift
   let shift = $shift_n2 - $level/2

@@ -58,7 +58,7 @@ xdrive vdd 0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 phi2
 + dac_drive
 
 * next stage
-xquant vdd 0 outp outn vrefp vrefn phi1 phi2 lp t0 t1 t2 t3 t4 t5 t6 quantizer
+xquant vdd 0 outp outn vrefp vrefn phi1 lp t0 t1 t2 t3 t4 t5 t6 quantizer
 ct0 t0 0 3f
 ct1 t1 0 3f
 ct2 t2 0 3f
@@ -284,12 +284,13 @@ echo "phi2: gain $gain2 dB, crossover $fc2 MHz, margin $pm2 deg; common mode: lo
 * static gain over the output swing, phi2 held
 * The differential level shift of the hold sets v2, and the inputs stay at vrefn. Levels from
 * 1.05 V out, beyond the largest v2 seen in a track run (ss_cold, +75% of full scale), find the
-* swing for the model, and are kept out of gain_change.
+* swing for the model, and are kept out of gain_change. They reach 1.7 V because at the 5 kHz
+* speed the gain is still 41.7 dB at 1.4 V at tt.
 set inverse0 = "0"
 set gain_change = "0"
 set gain_plus = "0"
 set gain_minus = "0"
-foreach level 0 0.42 -0.42 0.84 -0.84 1.05 -1.05 1.26 -1.26 1.4 -1.4
+foreach level 0 0.42 -0.42 0.84 -0.84 1.05 -1.05 1.26 -1.26 1.4 -1.4 1.55 -1.55 1.7 -1.7
   let shift = $shift_p2 + $level/2
   alter vshift_p dc = $&shift
   let shift = $shift_n2 - $level/2

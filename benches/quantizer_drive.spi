@@ -100,7 +100,7 @@ vprime_bar prime_bar_src 0 pwl(0 0 {force_off} 0 {force_off + edge} {vdd})
 rprime_bar prime_bar_src prime_bar 50
 xprime cmfb vbcm prime prime_bar vdd 0 tgate
 
-xquant vdd 0 outp outn vrefp vrefn phi1 phi2 lp t0 t1 t2 t3 t4 t5 t6 quantizer
+xquant vdd 0 outp outn vrefp vrefn phi1 lp t0 t1 t2 t3 t4 t5 t6 quantizer
 
 * logic inputs
 ct0 t0 0 3f

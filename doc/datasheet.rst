@@ -91,7 +91,7 @@ Phase    Rises                       Falls at 20 kHz   Falls at 5 kHz   Use
 =======  ==========================  ================  ===============  ====================================================
 phi1     0                           187.3 ns          773.3 ns         input and v1 sampled, quantizer decision
 phi1e    0                           184.3 ns          770.3 ns         top plates to vrefn, logic clock on its falling edge
-phi2     T/2 (195.3 or 781.3 ns)     382.6 ns          1554.5 ns        integration, DAC driven, ladder taps sampled
+phi2     T/2 (195.3 or 781.3 ns)     382.6 ns          1554.5 ns        integration, DAC driven
 phi2e    T/2                         379.6 ns          1551.5 ns        top plates to the summing nodes
 =======  ==========================  ================  ===============  ====================================================
 

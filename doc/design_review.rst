@@ -372,11 +372,12 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
        their taps, so the first code is 0 whatever the input. v2 then jumps to about +1 V, and
        near full scale the loop overloads for a few tens of codes.
      - costs margin (the first words after start-up are overloaded)
-     - None yet. The datasheet is to state how many codes the loop needs after the clock
-       starts near full scale of either sign, with the decimator's first valid word. Priming
-       the comparators' plates while reset is held is a designer's option.
-     - a transistor run near full scale of either sign from the clock's start, outside CI.
-     - Open. At the 5 kHz speed the overload after reset lasts four codes at ss_cold with
-       +50% of full scale, and v2 reaches 0.942 V in cycle 5.5, beyond our v2_swing row of
-       0.84 V (pending list). The near-full-scale run is not made yet.
+     - The comparators' tap switches now close whenever phi1 is low, so the plates hold their
+       taps from power-up and the first decision has its threshold. The datasheet is still to
+       state how many codes the loop needs after the clock starts near full scale of either
+       sign, with the decimator's first valid word.
+     - the track runs from the clock's start (own row v2_swing at the 5 kHz speed, at most
+       0.84 V with +50% of full scale), and a transistor run near full scale of either sign,
+       outside CI.
+     - @@32
 

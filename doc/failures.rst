@@ -179,8 +179,8 @@ Plates pulled to ground
 
 Switch charge that did not cancel
    The tap switches first opened after the gates were let go, so their charge was lost while
-   the v2 switch's stayed, about 5 mV at m = +-3. The taps are sampled in phi2, and their
-   switches open before the gates are let go.
+   the v2 switch's stayed, about 5 mV at m = +-3. The tap switches now open before the gates
+   are let go.
 
 Latch regenerating the wrong way
    Fast drain edges coupled into the opposite latch node through the cross nfets' gates, and
@@ -217,6 +217,16 @@ Common mode of the timing bench
    nswitch left the settled offset alone. comparator_timing now reads the common mode in its
    first bisection run and cancels it in the later runs, so the nominal sits within 1 mV of
    vcm and the shifted runs 50 mV below and above it.
+
+Start-up overload at 5 kHz
+   The plates were charged to their taps only in phi2, and the clock starts with phi1, so the
+   first decision had no threshold and read 0 whatever the input. At +50% that code wound up
+   both integrators, whose outputs also start near ground because the CMFB nodes float in the
+   operating point. In the next phi1 OTA2 at a quarter of its current was still recovering from
+   the plates' charge sharing when the v2 switches opened, and read 3 for 0.73 V. Four codes of
+   7 followed, and v2 reached 0.94 V at cycle 5.5 at ss_cold, inside the v2_swing window. The
+   tap switches now close whenever phi1 is low, so the plates hold their taps from power-up.
+   The codes at ss_cold start 2 3 7 7 6 3 and the peak is 0.59 V.
 
 Layout
 ------
@@ -322,6 +332,13 @@ Comment read as a pragma
 Parameters missing without a word
    The model's loader checked only the OTA gain tables, so a parameter file without vref, a
    threshold or a capacitor ran on zeros. It now stops on any of them missing.
+
+Swing sweep too short at the 5 kHz speed
+   At a quarter of their current the OTAs' cascodes keep saturation further out, and OTA2's
+   static gain at tt was still 41.7 dB at 1.4 V, the last level of its sweep, so the model
+   bench stopped without a swing. Both loop benches now step out to 1.7 V, where the gain is
+   below 40 dB at every corner at either speed. At 20 kHz the crossing still lies below 1.4 V,
+   so the model's swings there are unchanged.
 
 Bench pitfalls
 --------------

@@ -18,7 +18,7 @@ xint2 vdd vss v1p v1n vrefp vrefn vcm phi1 phi1e phi2 phi2e
 + gate_high_p4 gate_low_p4 gate_high_n4 gate_low_n4 gate_high_p5 gate_low_p5 gate_high_n5 gate_low_n5
 + gate_high_p6 gate_low_p6 gate_high_n6 gate_low_n6
 + v2p v2n ibias2 integrator2
-xquant vdd vss v2p v2n vrefp vrefn phi1 phi2 lp t0 t1 t2 t3 t4 t5 t6 quantizer
+xquant vdd vss v2p v2n vrefp vrefn phi1 lp t0 t1 t2 t3 t4 t5 t6 quantizer
 
 * DAC gating, one gate pair a unit of both integrators
 xdrive vdd vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 phi2

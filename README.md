@@ -101,12 +101,12 @@ doc/crossings.rst lists the crossing runs, where the OTAs' gain over their swing
 | dwa | rtl/dwa.sv | ones count, rotated selects, pointer modulo 7, registered code |
 
 The summing nodes are reset to vrefn and the OTA outputs sit at vcm, which leaves the LVT input
-pairs enough headroom at the slow cold corner. Each comparator samples its two ladder taps on a
-pair of 40 fF capacitors during phi2 and switches v2 onto the same capacitors as phi1 starts, so
-its StrongARM latch sees (v2p - v2n) less the tap difference at a common mode of its own. A delay
-made inside each comparator opens its v2 switches a few ns before its latch fires, so neither
-charge sharing nor the latch's kick reaches the comparators still deciding. doc/design.rst gives
-the sizing arguments block by block.
+pairs enough headroom at the slow cold corner. Each comparator holds its two ladder taps on a
+pair of 40 fF capacitors while phi1 is low, from power-up on, and switches v2 onto the same
+capacitors as phi1 starts, so its StrongARM latch sees (v2p - v2n) less the tap difference at a
+common mode of its own. A delay made inside each comparator opens its v2 switches a few ns
+before its latch fires, so neither charge sharing nor the latch's kick reaches the comparators
+still deciding. doc/design.rst gives the sizing arguments block by block.
 
 ## Pins
 
@@ -139,7 +139,7 @@ Times are from the rising edge of the master clock, which the IP does not use.
 |---|---|---|---|---|
 | phi1 | 0 | 187.3 ns | 773.3 ns | input and v1 sampling, quantizer decision |
 | phi1e | 0 | 184.3 ns | 770.3 ns | top plates to vrefn, logic clock on its falling edge |
-| phi2 | T/2 (195.3 or 781.3 ns) | 382.6 ns | 1554.5 ns | integration, DAC drive, ladder taps sampled |
+| phi2 | T/2 (195.3 or 781.3 ns) | 382.6 ns | 1554.5 ns | integration, DAC drive |
 | phi2e | T/2 | 379.6 ns | 1551.5 ns | top plates to the summing nodes |
 
 ## Speeds
