@@ -377,3 +377,8 @@ Logic power at the slower clock
    The power script sets the inputs' activity as a rate taken from the clock when it is set.
    Re-creating the clock at 1562.5 ns for the 640 kHz report left the inputs at the 2.56 MHz
    rate, so the script now sets their activity again after the new clock.
+
+Only the last verdict counted
+   make check ran the configurations in a shell loop whose status was that of its last pass, so
+   a failed verdict of any configuration but the last would have left CI green. The target now
+   checks every verdict, and runs the configurations side by side.
