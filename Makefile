@@ -87,17 +87,12 @@ plots:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, so the long transients of one fill the other's tail, and
-# every verdict is checked, not only the last.
+# Every verdict is checked, not only the last.
 check: all test
-	@for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
-	done; \
-	wait; \
-	status=0; \
+	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
-	    cat build/signoff-$$(basename $$config .toml).log; \
+	    $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	echo "== signoff/pending"; \

@@ -8,9 +8,10 @@ to 17. A reading of the signed-off design, its netlists, benches and model, adde
 26. A reading of the plan's 5 kHz speed and decimator before their design work added cases 27
 to 31, and whole-modulator runs near full scale from the clock's start added case 32. Each case
 below has its severity, the fix that went in (or the reason for none), the test
-or run that covers it, and where that stands. Figures are from the whole sign-off run named in
-the README's results, on the extracted int1_caps and the schematics of the other blocks, unless
-a case names another run.
+or run that covers it, and where that stands. Figures of cases 1 to 26 are from the clean-clone sign-off run of
+commit 09e0641, except in cases 12 and 18, and those of the later cases from the run named in the
+README's results, on the extracted int1_caps and the schematics of the other blocks, unless a
+case names another run.
 
 Severity is *blocks* when the modulator or a row cannot work as planned, *agreement* when a row
 of the model's agreement would fail, and *costs margin* when a budget is optimistic.
@@ -152,12 +153,14 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
        ss_cold with +75% of full scale. No bench measured OTA2's gain over its swing.
      - costs margin
      - ota2_loop holds v2 at 0, +-0.42 and +-0.84 V and prints the largest change of 1/A. A
-       higher ceiling was tried and took headroom from the pmos sources, so it stays.
-     - ota2_loop at every corner (row ota2_gain_change, at most 1.0e-3), and track prints
-       v2's largest excursion (v2_peak_v).
-     - Held. gain_change is at most 5.8e-4 (ss_hot), where the gain at +-0.84 V is 60.4 dB.
-       The track run prints v2's largest excursion at every
-       corner (README). At tt with +50% of full scale it is 0.49 V differential.
+       higher ceiling alone took headroom from the pmos sources, and the output cascodes were
+       later widened to a lower density instead.
+     - ota2_loop at every corner and at the crossings (row ota2_gain_change, at most 1.0e-3),
+       and track prints v2's largest excursion (v2_peak_v, an own row at 5 kHz).
+     - Held. In the run named in the README's results gain_change is at most 3.1e-4 at 20 kHz
+       (ss_hot, 63.9 dB at +-0.84 V) and 1.4e-4 at 5 kHz, and 8.3e-4 at the fast hot crossing
+       (Crossings page). With +50% of full scale v2 reaches 0.54 V at tt and 0.59 V at worst
+       (5 kHz, ss_cold).
    * - 13
      - ota1_loop's noise figure was referred to the OTA input. At the modulator input it is
        doubled by (Cs1 + DAC1)/Cs1, and OTA1's thermal noise is aliased from its closed-loop
@@ -223,12 +226,13 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
      - comparator_timing at every corner prints open_ns and gap_ns, the smallest over the
        comparators (own rows comparator_open, at least 25 ns, and comparator_gap, at least
        3 ns). 30 mismatch samples at ss_cold once, outside CI (make timing-samples).
-     - Held. The smallest gap is 9.5 ns (ff_cold) and the
-       earliest opening 27.6 ns (ff_cold). At the crossings (Crossings page, run on
-       commit 24ed222) the gap is 9.1 ns at worst (ss, -40 C, passives low) and the earliest
-       opening 29.4 ns (ff, 1.71 V, 85 C). Over 30 mismatch samples at ss_cold
-       (make timing-samples on the same tree) the smallest gap is 9.9 ns and the earliest
-       opening 41.0 ns. The last output is valid 67.9 ns after phi1 at worst (ss_hot).
+     - Held. In the run named in the README's results the smallest gap is 9.6 ns (ff_cold),
+       the earliest opening 27.7 ns (ff_cold), and the last output is valid 68.2 ns after phi1
+       at worst (ss_hot). At the crossings (Crossings page, run on commit 3a3fb5e, before the
+       comparators held their taps through phi1's low phase) the gap is 9.1 ns at worst (ss,
+       -40 C, passives low) and the earliest opening 29.5 ns (ff, 1.71 V, 85 C). Over 30
+       mismatch samples at ss_cold (make timing-samples on the tree of commit 9e815c2) the
+       smallest gap was 9.9 ns and the earliest opening 41.0 ns.
    * - 19
      - Threshold errors were taken against the taps as sampled, so the ladder's own errors
        (tap kick left at the end of phi2, poly mismatch) reached neither the figure nor the
@@ -336,7 +340,12 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
      - thresholds and comparator_timing at every corner at both speeds (own row
        comparator_open, at least 90 ns at 5 kHz and 25 ns at 20 kHz), the crossings at both
        speeds, and 30 mismatch samples at tt with lp high (make threshold-samples-5k).
-     - @@27
+     - Held. At 5 kHz the nominal thresholds read within 0.026 LSB at every corner (threshold
+       7, ff_cold). The v2 switches open 97.4 to 146.8 ns after phi1 (120.6 ns at tt) and the
+       latch fires at least 29.3 ns after them, and at the crossings the earliest opening is
+       103.4 ns and the smallest gap 19.7 ns. Over 30 mismatch samples at tt with lp high, run
+       on commit 3a3fb5e before the comparators held their taps through phi1's low phase, the
+       3-sigma bands lie within 0.142 to 0.173 LSB.
    * - 28
      - A data_valid that rises when the word changes never fires at a DC input, because the
        code pattern's period divides 64 and almost every word equals the one before.
@@ -351,7 +360,8 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
      - The bias core runs at a quarter of its current too, and the logic's power comes from the
        flow's report at the 640 kHz clock.
      - power at tt at the 5 kHz speed (rows power and power_stretch).
-     - @@29
+     - Held. 0.188 mW at tt, of which 0.180 mW is analog and 0.0075 mW logic, within the
+       0.25 mW row and the 0.2 mW stretch.
    * - 30
      - Moving the agreement row's figure from the agree bench to track revises a locked row.
      - none
@@ -366,7 +376,10 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
      - Both changes of speed run in one transient (speed_change), and the budget for both
        speeds with int1_caps is 360 CPU minutes and 55 minutes on 8 cores.
      - CPU and wall time of the whole clean-clone CI run, and of each bench.
-     - @@31
+     - Missed by about 10% in wall time and 4% in CPU. The clean-clone CI run of commit
+       19b6b61, one configuration after the other, took 60.1 minutes on 8 cores and 375 CPU
+       minutes, against 55 minutes and 360 (pending list). The configurations side by side
+       kept 18 to 28 processes on the cores and were slower, so they run one after the other.
    * - 32
      - In the first phi1 after the clock starts, the comparators' capacitors have never sampled
        their taps, so the first code is 0 whatever the input. v2 then jumps to about +1 V, and
@@ -379,5 +392,8 @@ of the model's agreement would fail, and *costs margin* when a budget is optimis
      - the track runs from the clock's start (own row v2_swing at the 5 kHz speed, at most
        0.84 V with +50% of full scale), and a transistor run near full scale of either sign,
        outside CI.
-     - @@32
+     - Partly held. The first code after power-up now follows the input. At 5 kHz and ss_cold
+       with +50% the codes start 2 3 7 7 6 3 instead of 0 3 7 7 7 7, and v2 peaks at 0.589 V
+       instead of 0.942 V. The run near full scale from the clock's start, and the datasheet's
+       statement of the first valid word, come with the decimator.
 

@@ -381,4 +381,10 @@ Logic power at the slower clock
 Only the last verdict counted
    make check ran the configurations in a shell loop whose status was that of its last pass, so
    a failed verdict of any configuration but the last would have left CI green. The target now
-   checks every verdict, and runs the configurations side by side.
+   checks every verdict.
+
+Configurations side by side
+   Running the three sign-off configurations at once, to fill the tail of one with the long
+   transients of the other, kept 18 to 28 processes on the 8 cores, and 34 minutes into the
+   clean-clone run the 20 kHz configuration had still its last threshold samples and two track
+   runs ahead. The run was stopped, and the configurations run one after the other again.

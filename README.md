@@ -24,66 +24,84 @@ vinn ──►│ integrator1  ├───►│ integrator2  ├───►�
 
 ## Results
 
-Figures are from the whole sign-off run that `.ci/run` made in a fresh clone of commit 09e0641
-with an empty HOME, on 2026-12-24 (04:08 to 04:40 UTC). int1_caps ended SIGNOFF PASS and
-loris_delta SIGNOFF OPEN, with only the decimator's rows open, which are not built yet. The
-first integrator's capacitors are the extracted layout wherever they appear, and every other
-block is its schematic with estimated wire loads. The table gives the worst corner of each row.
-doc/datasheet.rst has minimum, typical and maximum over the corners, the source of every figure,
-and the plots.
+Figures are from the whole sign-off run that `.ci/run` made in a fresh clone of commit 19b6b61 with an
+empty HOME, on 2026-12-24 (16:19 to 17:20 UTC). The commits after it changed the documents and
+the check of every verdict in `make check`, not the circuits, benches or configurations. int1_caps ended SIGNOFF PASS, and loris_delta and loris_delta_5k SIGNOFF OPEN with
+only the decimator's rows open, which are not built yet. The first integrator's capacitors are
+the extracted layout wherever they appear, and every other block is its schematic with estimated
+wire loads. Both speeds are judged on the same netlists. The table gives the worst corner of each
+row at each speed, and doc/datasheet.rst has minimum, typical and maximum over the corners, the
+source of every figure, and the plots.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| OTA1, OTA2 DC gain in their integrators | at least 60 dB | 69.3, 67.6 dB | ff_cold |
-| OTA1, OTA2 differential phase margin | at least 60 deg | 77.1, 75.1 deg | ff_cold |
-| OTA1, OTA2 common-mode phase margin | at least 45 deg | 86.0, 72.4 deg | ss_cold, ff_cold |
-| First integrator settling to 0.1% | at most 150 ns | 117.5 ns | ss_cold |
-| Thresholds 1 to 7, 3 sigma of 30 samples | within 0.25 LSB | 0.202 LSB (threshold 4) | tt |
-| Thresholds, stretch | within 0.15 LSB | met by thresholds 2 and 5 only | tt |
-| DAC unit spread, extracted array | at most 0.1% | 0.0071% | ff_cold |
-| Tracking at -50%, 0 and +50% | within 0.3% FS | -0.024% FS | tt |
-| Tracking at +50% | within 0.3% FS | -0.024% FS | tt, ff_cold |
-| Model peak SNDR, lowest of 8 noise seeds | at least 80 dB, stretch 84 dB | 83.3 dB (stretch missed at ss_hot and tt) | ss_hot |
-| Model against transistors at +50% | at most 0.1% FS | 0.024% FS | tt, ff_cold |
-| Power from supply and references, with the logic | at most 1.3 mW | 0.718 mW | tt |
-| Bias start-up, 0.1 and 100 us ramps | at most 5 us | 0.173 us | ss_hot |
-| Logic bench, reset test | no failure, 10,000 checks, no unknown output | 0 of 28,922, 0 | RTL |
-| Logic flow, routing and slack with 5% derate | no violation, slack at least 0 | 0, setup 8.55 ns, hold 0.37 ns | slow, fast |
-| Decimator rows | | not built (pending) | |
-| int1_caps DRC, LVS, extraction | zero errors, match | clean, matched | |
-| Planted faults | each caught | all four | |
+| Row | Limit at 20 kHz | Worst at 20 kHz | Limit at 5 kHz | Worst at 5 kHz |
+|---|---|---|---|---|
+| OTA1, OTA2 DC gain in their integrators | at least 60 dB | 69.9, 69.0 dB (ff_cold) | at least 60 dB | 66.3, 65.9 dB (ff_cold) |
+| OTA1, OTA2 differential phase margin | at least 60 deg | 77.7 (ff_cold), 76.1 deg (ss_cold) | at least 60 deg | 70.7, 73.7 deg (ff_cold) |
+| OTA1, OTA2 common-mode phase margin | at least 45 deg | 86.9 (ss_cold), 80.8 deg (ff_cold) | at least 45 deg | 84.3, 79.1 deg (ff_cold) |
+| First integrator settling to 0.1% | at most 150 ns | 117.5 ns (ss_cold) | at most 600 ns | 331.1 ns (ss_cold) |
+| Thresholds 1 to 7 | within 0.25 LSB, 3 sigma of 30 samples at tt | 0.195 LSB (threshold 4) | within 0.04 LSB without mismatch, every corner | 0.026 LSB (threshold 7, ff_cold) |
+| Thresholds, stretch | within 0.15 LSB | met by thresholds 2, 5 and 6 only | | |
+| DAC unit spread, extracted array | at most 0.1% | 0.0047% (ff_cold) | | |
+| Tracking at -50%, 0 and +50% | within 0.3% FS | -0.024% FS (tt) | within 0.3% FS | -0.024% FS (tt) |
+| Tracking at +50% | within 0.3% FS | -0.024% FS (tt) | within 0.3% FS | -0.036% FS (ff_cold) |
+| Speed change down, then up, at +50% | | | within 0.3% FS | -0.036, -0.024% FS (tt) |
+| Model peak SNDR, lowest of 8 noise seeds | at least 80 dB, stretch 84 dB | 83.6 dB (ss_hot, stretch missed at ss_hot and tt) | at least 80 dB, stretch 84 dB | 84.1 dB (tt, stretch met) |
+| Model against transistors at +50% | at most 0.1% FS | 0.024% FS (tt) | at most 0.1% FS | 0.024% FS (ff_cold) |
+| Power from supply and references, with the logic | at most 1.3 mW | 0.718 mW (tt) | at most 0.25 mW, stretch 0.2 mW | 0.188 mW (tt) |
+| Bias start-up, 0.1 and 100 us ramps | at most 5 us | 0.173 us (ss_hot) | at most 5 us | 0.143 us (ss_hot) |
+| Logic bench, reset test | no failure, 10,000 checks, no unknown output | 0 of 28,922, 0 | | |
+| Logic flow, routing and slack with 5% derate | no violation, slack at least 0 | 0, setup 8.55 ns, hold 0.37 ns | | |
+| Decimator rows | | not built (pending) | | not built (pending) |
+| int1_caps DRC, LVS, extraction | zero errors, match | clean, matched | | |
+| Planted faults | each caught | all four | | |
 
-The power is 0.688 mW of analog circuit from the transistors and 0.030 mW of logic from the
-flow's report at the typical corner. The model's peak lies at -1 dBFS on a 5.23 kHz sine at
-every corner. It is the lowest of eight fixed noise seeds, whose peaks have a sigma of 0.29 to
-0.44 dB (mean 84.0 dB at ss_hot, 84.3 dB at tt), so the 84 dB stretch is missed at ss_hot and
-tt and met at ss_cold (85.1 dB) and ff_cold (84.4 dB). With every threshold 0.25 LSB off its
-tap it reads 83.5 dB at worst, and the ideal loop reads 94.4 dB, so OTA1's noise (pending) is
-what costs most. The model and the transistors agree within one or two steps of the weighted
-mean (0.012 to 0.024% FS), and when the model's integrators replay the transistors' own cycles
-their one-step errors are at most 0.055 mV mean and 0.095 mV rms on v1, and 0.117 mV mean and
-0.118 mV rms on v2. Our own rows all hold: OTA1 and OTA2 1/A change 8.9e-5 and 5.8e-4, nominal
-thresholds within 0.013 LSB of the taps and 0.0101 LSB of the ideal ladder, threshold shift
-0.0086 LSB for v2's common mode 50 mV either side of vcm, last comparator decision 67.9 ns after
-phi1, v2 switches opening 27.6 ns after phi1 at the earliest and the latch firing 9.5 ns after
-them at the least, and every phi2 switch at most 773 ohm. Over 30 mismatch samples at ss_cold
-(outside CI, `make timing-samples` on the tree of commit 9e815c2) the smallest gap is 9.9 ns.
+The logic's rows and the drawn array's are judged once, in the 20 kHz configuration. The power is
+0.688 mW of analog circuit and 0.030 mW of logic at 20 kHz, and 0.180 mW and 0.0075 mW at
+5 kHz, the logic from the flow's reports at the 2.56 MHz and 640 kHz clocks. With the model's
+peak SNDR at tt, the figure of merit SNDR + 10 log10(band/power) is 158.3 dB at both speeds
+(83.9 dB, 20 kHz, 0.718 mW and 84.1 dB, 5 kHz, 0.188 mW).
 
-The references measured at the pins read 999.75 to 999.79 mV in the track runs, so the ladder's
-current costs less than 0.03% of full scale. v2's largest excursion in the +50% track runs is
-0.59 V differential (ss_cold). The DAC unit spread of the extracted array holds its routing
+The model's peak lies at -1 or -1.5 dBFS at every corner, on a sine of 5.23 kHz at 20 kHz and
+1.31 kHz at 5 kHz (bin 67 of 32768 codes, a quarter of the band, so the third harmonic is in it).
+It is the lowest of eight fixed noise seeds, whose peaks have a sigma of 0.29 to 0.43 dB. At
+20 kHz the 84 dB stretch is missed at ss_hot (mean 84.2 dB) and tt (83.9 dB, mean 84.5 dB) and
+met at ss_cold (85.5 dB) and ff_cold (84.6 dB). At 5 kHz it is met at every corner, from
+84.1 dB (tt) to 85.6 dB (ss_cold). With every threshold 0.25 LSB off its tap the model reads
+83.3 dB at worst at 20 kHz and 83.7 dB at 5 kHz, and the ideal loop reads 94.4 dB, so OTA1's
+noise (pending) is what costs most. The model and the transistors agree within two steps of the
+weighted mean (0 to 0.024% FS), and when the model's integrators replay the transistors' own
+cycles their one-step errors are at most 0.054 mV mean and 0.102 mV rms on v1, and 0.113 mV
+mean and 0.114 mV rms on v2, at either speed.
+
+Our own rows all hold at both speeds. At 20 kHz: OTA1 and OTA2 1/A change 5.4e-5 and 3.1e-4,
+nominal thresholds within 0.024 LSB of the taps, threshold shift 0.0085 LSB for v2's common mode
+50 mV either side of vcm, last comparator decision 68.2 ns after phi1, v2 switches opening
+27.7 ns after phi1 at the earliest and the latch firing 9.6 ns after them at the least, and every
+phi2 switch at most 773 ohm. At 5 kHz: 1/A change 3.3e-5 and 1.4e-4, threshold shift 0.0084 LSB,
+last decision 225.6 ns after phi1 (phi1e falls at 770 ns), v2 switches opening 97.4 ns after
+phi1 at the earliest and the latch 29.3 ns after them at the least, v2's largest excursion in the
++50% track runs 0.589 V (ss_cold, limit 0.84 V), and the bias within 5% of its new current
+0.133 us after lp falls and 0.128 us after it rises. Over 30 mismatch samples at ss_cold
+(outside CI, `make timing-samples` on the tree of commit 9e815c2, before the comparators held
+their taps through phi1's low phase) the smallest gap was 9.9 ns.
+
+Over 30 mismatch samples at tt with lp high (outside CI, `make threshold-samples-5k` on commit
+3a3fb5e, before the same change) the thresholds' 3-sigma bands lie within 0.142 to 0.173 LSB,
+worst threshold 7, beside 0.132 to 0.195 LSB at 20 kHz in the sign-off run. The references
+measured at the pins read 999.75 to 999.85 mV in the track runs, so the ladder's current costs
+less than 0.03% of full scale. The DAC unit spread of the extracted array holds its routing
 differences and the simulator's numerical spread together. Magic's extraction makes every MIM
 unit about 4.6% larger than its schematic (doc/failures.rst), which slows the settling but
 leaves the ratios alone.
 
 ota1_loop prints OTA1's noise referred to the modulator input, a .noise estimate because
-ngspice's devices are silent in a transient. It reads 20.6 to 26.9 uV thermal and 21.9 to
-25.9 uV flicker in the band over the corners, above the thermal budget of about 15 uV
-(pending), and the model carries it. The overload run (`make overload`, at tt on the tree that
-became commit 19762ef) held 1.1 of full scale for 100 codes, reached 1.65 V on v1 and 1.75 V on
-v2 differential, and 30 codes after the step to +25% its weighted mean was off by -0.024% FS.
-doc/crossings.rst lists the crossing runs, where the OTAs' gain over their swing is the one miss
-(pending).
+ngspice's devices are silent in a transient. It reads 20.5 to 26.6 uV thermal and 20.1 to
+24.1 uV flicker in the 20 kHz band over the corners, and 19.2 to 25.0 uV and 18.6 to 20.9 uV in
+the 5 kHz band, above the thermal budget of about 15 uV (pending), and the model carries it. The
+overload run (`make overload`, at tt on the tree that became commit 19762ef) held 1.1 of full
+scale for 100 codes, reached 1.65 V on v1 and 1.75 V on v2 differential, and 30 codes after the
+step to +25% its weighted mean was off by -0.024% FS. doc/crossings.rst lists the crossing runs
+at both speeds, where every row holds.
 
 ## Blocks
 
@@ -204,39 +222,38 @@ has its layout key, so every bench that instantiates it simulates the extracted 
 
 ## CPU time
 
-The whole CI run of commit 09e0641 (build, tests and both configurations) took 31.2 minutes on
-8 cores and 204 CPU minutes, against our aim of 30 minutes and 200 CPU minutes. The run before
-it, of commit 3a632da with the same benches and the same figures, took 28.9 minutes and
-187 CPU minutes, so the aim is met in one run and missed by about 4% in the other (pending
-list). The model and track benches print
-their own CPU time with every simulation that they start (cpu_min), here from that run, where
-eight simulations and their block benches shared the machine, so they read higher than a run
-alone. The other figures are of one ngspice run at tt on one thread: thresholds and
-comparator_timing timed on their own (signoff sim on the tree of commit 9e815c2), the rest from
-the CI run of commit 19762ef, whose decks they still are.
+The whole CI run of commit 19b6b61 (build, tests and the three configurations one after the other) took
+60.1 minutes on 8 cores and 375 CPU minutes, against our budget of 55 minutes and 360 CPU
+minutes for both speeds with int1_caps (pending list). The 20 kHz configuration took 28.4
+minutes of it and the 5 kHz one 28.8, whose last minutes were speed_change alone. The model,
+track and speed_change benches print their own CPU time (cpu_min), here from that run, where
+up to eight simulations and their block benches shared the machine, so they read up to 1.8 times
+higher than a run alone. The deck benches' figures are of one ngspice run at tt on one thread,
+each run alone on the otherwise idle machine from the decks of that run.
 
-| Bench | CPU time at tt | Budget |
-|---|---|---|
-| ota1_loop | 17 s | 1 min |
-| ota2_loop | 34 s | 1 min |
-| settle | 18 s | 1 min |
-| thresholds, one sample | 1.4 min | 1.4 min |
-| comparator_timing | 2.9 min | 2.6 min |
-| dac_units | 9 s | 0.2 min |
-| switches | 1 s | |
-| startup, 0.1 and 100 us ramps | 0.5 s, 2 s | 0.1 min |
-| track at -50% and 0, whole modulator | 10.7, 10.6 min | |
-| track at +50%, with the model's block benches and the model | 14.8 min (10.4 min run alone), 14.5 to 18.5 min over the corners | 10 min |
-| power, whole modulator, 30 cycles | 3.1 min | 1.5 min |
-| model, block benches and 110 model runs of 33792 codes | 4.4 min (2.7 min run alone), 3.7 to 4.5 min over the corners | 4 min |
-| overload (outside CI), 226 codes | 14 min | |
-| comparator_timing, 30 samples at ss_cold (outside CI) | 93 min | |
-| logic, reset | 0.3 s, 0.01 s | |
-| flow, OpenROAD-flow-scripts on 2 cores (in `make`) | about 2 min | |
+| Bench | CPU time at 20 kHz | CPU time at 5 kHz | Budget |
+|---|---|---|---|
+| ota1_loop | 27 s | 42 s | 1 min |
+| ota2_loop | 40 s | 85 s | 1 min |
+| settle | 21 s | 86 s | 1 min |
+| thresholds, one sample | 1.6 min | 2.2 min | 1.4 min |
+| comparator_timing | 3.9 min | 4.2 min | 2.6 min |
+| dac_units | 12 s | not run | 0.2 min |
+| switches | 0.5 s | not run | |
+| startup, 0.1 and 100 us ramps | 0.8 s, 4 s | 0.7 s, 3.5 s | 0.1 min |
+| power, whole modulator, 30 cycles | 2.7 min | 2.8 min | 1.5 min |
+| track at -50% and 0, whole modulator | 7.2, 7.0 min | 9.9, 9.7 min | |
+| track at +50%, with the model's block benches and the model | 11.3 to 15.6 min over the corners (12.3 at tt) | 16.4 to 20.5 min (17.1 at tt) | 10 min |
+| speed_change, 244 codes at both clocks | | 19.5 min (13.2 min alone, on the tree before the OTA cascodes were widened) | |
+| model, block benches and 110 model runs of 33792 codes | 3.8 to 4.8 min | 5.7 to 7.0 min | 4 min |
+| overload (outside CI), 226 codes | 14 min | | |
+| comparator_timing, 30 samples at ss_cold (outside CI) | 93 min | | |
+| thresholds, 30 samples at tt (outside CI) | | 24 minutes on 3 cores | |
+| logic, reset | 0.3 s, 0.01 s | | |
+| flow, OpenROAD-flow-scripts on 2 cores (in `make`) | about 2 min | | |
 
-The power, comparator_timing and +50% track runs miss their budgets and stand in the pending
-list. The model meets its budget when run alone and misses it by up to 0.5 minutes when the
-whole sign-off shares the machine, which the pending list holds too.
+The benches over their budgets stand in the pending list. Every transient at 5 kHz covers four
+times the time of a code at 20 kHz.
 
 ## Running it
 
