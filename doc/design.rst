@@ -67,21 +67,22 @@ Quantizer
 Each comparator holds a pair of 40 fF coupling capacitors whose bottom plates sit on its two
 ladder taps while phi1 is low and take v2p and v2n as phi1 starts. Because the taps are also
 held before the clock starts, the first decision after power-up already has its threshold. The
-tap switches open on the rising edge of phi1, earlier in that edge than the gate reset because
-their sources sit near mid-rail, so each plate keeps about the charge that the alike v2 switch
-leaves later, and the two cancel. The gates are held at vrefn while phi1 is low, which keeps the
-input pair off and the latch's common node near ground. A delay inside each comparator (about
-265 kohm of res_high_po into 242 fF) ramps after phi1. A NOR with a low threshold on that ramp
-opens the v2 switches 34 ns after phi1 at tt (27.7 ns at ff_cold, the earliest), and an inverter
-pair with a higher threshold fires the latch 9 to 24 ns later over the corners and crossings.
-The first inverter of that pair has a 6 um nfet. At ss and -40 C its threshold falls to about
-0.68 V while the NOR's stays near 0.63 V, and with a 2 um nfet the latch then fired only 2.6 ns
-after the switches opened, which 10 mV of mismatch between the two thresholds could undo. The
-long nfet raises the threshold and slows the fall of its output, so the gap is 9.1 ns at worst
-(ss at -40 C with passives low) and at least 9.9 ns over 30 mismatch samples at ss_cold, a run
-made before the taps were held through phi1's low phase. The fire edge also lifts both gates by
-about 0.65 V through 15 fF, which turns the pair on. The latch holds its decision until the fire
-signal falls, a little after 240 ns from phi1, long after the logic reads it at 184.3 ns.
+tap switches open on the rising edge of phi1 and should turn off earlier in that edge than the
+gate reset, because their sources sit near mid-rail (an order argued from the devices, not
+probed), so each plate keeps about the charge that the alike v2 switch leaves later, and the two
+cancel. The gates are held at vrefn while phi1 is low, which keeps the input pair off and the
+latch's common node near ground. A delay inside each comparator (about 265 kohm of res_high_po
+into 242 fF) ramps after phi1. A NOR with a low threshold on that ramp opens the v2 switches 34
+ns after phi1 at tt (27.7 ns at ff_cold, the earliest), and an inverter pair with a higher
+threshold fires the latch 9 to 24 ns later over the corners and crossings. The first inverter of
+that pair has a 6 um nfet. At ss and -40 C its threshold falls to about 0.68 V while the NOR's
+stays near 0.63 V, and with a 2 um nfet the latch then fired only 2.6 ns after the switches
+opened, which 10 mV of mismatch between the two thresholds could undo. The long nfet raises the
+threshold and slows the fall of its output, so the gap is 9.1 ns at worst (ss at -40 C with
+passives low) and at least 9.9 ns over 30 mismatch samples at ss_cold, a run made before the
+taps were held through phi1's low phase. The fire edge also lifts both gates by about 0.65 V
+through 15 fF, which turns the pair on. The latch holds its decision until the fire signal
+falls, a little after 240 ns from phi1, long after the logic reads it at 184.3 ns.
 
 The input pair is nfet_01v8 of 2 um2 (w = 4, l = 0.5), 3.4 mV between its two devices. The
 coupling, hold and boost capacitors pass about 0.65 of the signal to the gates, so the pair

@@ -179,8 +179,10 @@ Plates pulled to ground
 
 Switch charge that did not cancel
    The tap switches first opened after the gates were let go, so their charge was lost while
-   the v2 switch's stayed, about 5 mV at m = +-3. The tap switches now open before the gates
-   are let go.
+   the v2 switch's stayed, about 5 mV at m = +-3. The tap switches were made to open before
+   the gates are let go. They now turn off on the same edge as the gate reset, earlier in it by
+   their source levels, an order argued from the devices and not probed; the nominal
+   thresholds stay within 0.026 LSB of their taps at every corner at both speeds.
 
 Latch regenerating the wrong way
    Fast drain edges coupled into the opposite latch node through the cross nfets' gates, and

@@ -25,8 +25,9 @@ vinn ──►│ integrator1  ├───►│ integrator2  ├───►�
 ## Results
 
 Figures are from the whole sign-off run that `.ci/run` made in a fresh clone of commit 19b6b61 with an
-empty HOME, on 2026-12-24 (16:19 to 17:20 UTC). The commits after it changed the documents and
-the check of every verdict in `make check`, not the circuits, benches or configurations. int1_caps ended SIGNOFF PASS, and loris_delta and loris_delta_5k SIGNOFF OPEN with
+empty HOME, on 2026-12-24 (16:19 to 17:20 UTC). The commits after it changed the documents, a
+comment in the comparator and the check of every verdict in `make check`, not the circuits,
+benches or configurations. int1_caps ended SIGNOFF PASS, and loris_delta and loris_delta_5k SIGNOFF OPEN with
 only the decimator's rows open, which are not built yet. The first integrator's capacitors are
 the extracted layout wherever they appear, and every other block is its schematic with estimated
 wire loads. Both speeds are judged on the same netlists. The table gives the worst corner of each
