@@ -7,8 +7,8 @@
 * from power-up and the first decision after the clock starts already has its threshold.
 * The tap switches open on the same edge as the gate reset and should turn off earlier in it,
 * because their sources sit near mid-rail and the reset's at vrefn, so each plate keeps the
-* charge that its tap switch leaves. The v2 switch, which is alike, leaves about the same charge when it opens,
-* and the two cancel.
+* charge that its tap switch leaves. The v2 switch, which is alike, leaves about the same
+* charge when it opens, and the two cancel.
 xtap_pn refp phi1b bottom_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; LVT gate, the taps sit near mid-rail
 xtap_pp refp phi1 bottom_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; shortest LVT pfet
 xtap_nn refn phi1b bottom_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
